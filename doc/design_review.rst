@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand from the kit's model files and Liberty, without simulation. A second reading of the plan against the specification added cases R2-1 to R2-3, also without simulation. The table keeps each failing case, the fix that the design now carries, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Gentle make at tt with the new shunt released by a starved driver. The shunt gate takes well over a microsecond to fall, so the 10 to 90% rise exceeds 1 us at most corners.
+     - high
+     - Shunt drivers run only on the fast legs. The old shunt turns on one cycle before the make and the new shunt turns off at the make. Only the series drivers carry the 2 uA gentle legs.
+     - gentle bench at every corner (rise_gentle), gentle change in hops
+   * - DR-2
+     - Gentle range at +6 dBm, ff_hot. A driver starved to a few microamperes cannot sink the RF current that returns through the gate resistor, so the on gate sags and off gates rise.
+     - high
+     - A 0.2 pF MIM hold capacitor on every series driver output (2 pi f Rg C near 19). The compression bench runs both ranges and holds each gentle level 0.5 us.
+     - compression bench, both ranges, every corner
+   * - DR-3
+     - +6 dBm at ff_hot. The off gate follows only part of the swing, the drain junction forward biases and the threshold drops, which leaves little margin.
+     - medium
+     - Budget with the capacitive divider and body effect. Arms become stacks of two devices if +6 dBm compression exceeds 0.5 dB at ff_hot or at the ff, 1.62 V, 125 C crossing.
+     - compression at ff_hot in CI; the crossing run outside CI is not run yet (signoff/pending)
+   * - DR-4
+     - Insertion loss at ss_hot. The selected throw's own capacitance was left out of the budget, and a 5 ohm shunt adds about 0.2 pF there.
+     - medium
+     - Shunt of 120 um, series of 300 um, throw node below 0.15 pF, wiring at most 80 fF a node.
+     - sparam at every corner and in the 30-sample rows
+   * - DR-5
+     - CPU time. At the plan's rates hops and gentle were two to three times their estimate, and a fault aimed at a 30-sample row adds 10 to 20 minutes.
+     - medium
+     - Carrier only in judged windows (hops), GENTLE_DWELL of 128 cycles, locked rows ordered longest first, faults aimed at sparam and the logic bench.
+     - CI wall time in the README
+   * - DR-6
+     - Gentle dwell against mismatch. Near subthreshold the gentle current varies by about 11% in one sigma at 125 C, and no row ran the gentle bench with mismatch.
+     - medium
+     - Gentle legs of W L = 2 um2 in moderate inversion, fed from a 10 uA reference diode of L = 1 um. GENTLE_DWELL must be at least 1.5 times the slowest turn-off over corners and 30 samples.
+     - the recorded 30-sample gentle run is not run yet (signoff/pending)
+   * - DR-7
+     - Range change from gentle to fast. A bias node built from long-channel devices settles in about 65 ns, so the first fast make after a gentle one misses 45 ns.
+     - low
+     - Every bias root is biased at all times. FAST only switches the fast legs of the series drivers in and out, so no bias node is recharged at a range change.
+     - hops (make_after_gentle, project row)
+   * - DR-8
+     - Supply power at tt. The sequencer's flip-flops and clock gate cost 65 to 85 uW against a 70 uW line.
+     - low
+     - Sequencer budget 85 uW, total budget 165 uW against the 200 uW limit.
+     - power bench
+   * - DR-9
+     - Model agreement. Extracted wiring alone moves insertion loss by 0.14 to 0.29 dB, so a model fitted to schematic runs cannot agree with the extracted core.
+     - low
+     - The model is fitted and compared on the same netlists at the same corner.
+     - model bench, not built yet (signoff/pending)
+   * - R2-1
+     - First fast change after a gentle one, ss_cold. If the series driver stays starved for a few nanoseconds after FAST rises, the old throw falls late and the gap drops below 2 ns.
+     - medium
+     - On a gentle to fast change the sequencer raises FAST at the registering edge and breaks one edge later, so the make comes two edges after registering.
+     - logic bench (the reference model carries the extra edge); bbm starts its walk from the gentle range, at every corner and in the 30-sample rows
+   * - R2-2
+     - No bench uses the extracted core, so the rows can pass on the schematic while coupling between ANT and throw wiring costs about 1 dB of isolation.
+     - medium
+     - Every bench that contains pt_core must load its extracted netlist with the well diodes once the core is drawn, and fail if that netlist is missing.
+     - not built yet: the drawn core and its configuration are in signoff/pending
+   * - R2-3
+     - hops makes 14 changes against a row of at least 13, so one failed change could pass.
+     - low
+     - routed counts only the twelve fast changes and the gentle one. The fast change after the gentle one is judged by its own make time.
+     - hops (function_typical, make_after_gentle)

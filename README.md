@@ -1,0 +1,82 @@
+# polethrow
+
+polethrow is a reflective single-pole four-throw (SP4T) antenna-select switch for a 2.4 GHz industrial and automotive sensor radio, delivered as a SKY130 hard macro. The common port ANT connects to one of four throws RF1 to RF4 with 1.5 dB insertion loss at most at 2.45 GHz. A break-before-make sequencer changes throws on a 100 MHz clock in one of two ranges: fast, where the new throw is routed within about 15 ns of the clock edge, and gentle, where its RF envelope rises over a few hundred nanoseconds.
+
+The series and shunt arms are nfet_01v8 devices in deep n-well whose gate and body float through res_high_po resistors, so the on channel keeps its overdrive and the off channel stays off under the RF swing. There is no negative supply and no charge pump.
+
+```
+         IREF (10 uA in)          CLK  RST_N  SEL[1:0]  GENTLE
+              |                     |     |       |        |
+        +-----------+  FAST   +--------------------------------+
+        | pt_bias   |<--------| pt_sequencer (sky130_fd_sc_hd) |
+        +-----------+         +--------------------------------+
+      fast and gentle roots      SER1..4            SH1..4
+            |                         |                 |
+        +------------------------------------------------------+
+        | 4 x pt_driver_series (ranged)  4 x pt_driver_shunt   |
+        +------------------------------------------------------+
+                        GS1..4                   GH1..4
+        +------------------------------------------------------+
+ ANT ---| pt_core: 4 x pt_arm_series (ANT to RFk)              |--- RF1..RF4
+        |          4 x pt_arm_shunt  (RFk to VSS)              |
+        +------------------------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+On a fresh machine of this project's kind (SKY130 under $PDK_ROOT, ngspice, Yosys, Icarus Verilog and Python 3), two commands set up and run what you need. Each installs the Python packages that the measurements import.
+
+```
+make sim-typ
+make test
+```
+
+`make sim-typ` runs the small-signal bench at the typical corner and prints insertion loss, isolation and S11 as scikit-rf reads them from the bench's touchstone files. Select a range and a throw with `make sim-typ RANGE=gentle PORT=3`. `make test` runs the measurement tests and the sequencer's self-checking bench.
+
+| Target | What it runs |
+|---|---|
+| `make sim-typ` | sparam at tt, `RANGE=fast` or `gentle`, `PORT=1` to `4` or `all` |
+| `make sim-corners` | sparam and the switching benches (bbm, fast, gentle, compression) at every corner |
+| `make mc VDD=1.62` | the two 30-sample mismatch rows (sparam and bbm) at ss_cold and ss_hot |
+| `make test` | pytest on the measurement code, then the sequencer bench in Icarus |
+| `make logic` | the sequencer bench; the OpenROAD flow is not built yet |
+| `make layout`, `make model` | not built yet, both stop with a message |
+| `make signoff` | `signoff run` on the configuration |
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every locked row of the specification at its corners and prints one verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints. The configuration signoff/polethrow.toml includes the project's copy of the locked limits, signoff/polethrow.limits.toml.
+
+polethrow has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The bias mirror is fed from the IREF pin and starts with the reference current. The reset test and the first make after reset cover the power-up state.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| ANT | RF | Common port, 50 ohm, DC at VSS through 31 kohm |
+| RF1 to RF4 | RF | Throws, 50 ohm, DC at VSS through 31 kohm |
+| SEL0, SEL1 | input | Throw select (0 is RF1), synchronous to CLK |
+| GENTLE | input | Range, 0 fast, 1 gentle, sampled with SEL |
+| CLK | input | 100 MHz clock |
+| RST_N | input | Asynchronous reset, active low |
+| IREF | input | 10 uA reference current, sunk by the macro |
+| VDD | supply | 1.62 to 1.98 V, analog and logic |
+| VSS | ground | Substrate and logic ground |
+
+Apply no DC to the RF pins. Couple to them through capacitors.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | hand-written SPICE, one block a file |
+| logic/ | the sequencer in SystemVerilog, its testbench, synthesis and netlist writer |
+| benches/ | ngspice decks and the scripts that read their waveforms |
+| measure/ | S-parameter and envelope measurements (Python) |
+| tests/ | tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review and design failures |
