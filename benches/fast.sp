@@ -26,10 +26,10 @@ RL4 rf4 0 50
 VCLK clkd 0 pulse(0 {supply} 5n {edge} {edge} {5n-edge} 10n)
 RCLK clkd clk 50
 
-* reset, then select 1 2 3 4 1 half a period before edges at 65, 125, 185 and 245 ns
+* reset, then select 2 3 4 1 half a period before edges at 65, 105, 145 and 185 ns
 VRST rstd 0 pwl(0 0 11n 0 {11n+edge} {supply})
-VSEL0 sel0d 0 pwl(0 0 60n 0 {60n+edge} {supply} 120n {supply} {120n+edge} 0 180n 0 {180n+edge} {supply} 240n {supply} {240n+edge} 0)
-VSEL1 sel1d 0 pwl(0 0 120n 0 {120n+edge} {supply} 240n {supply} {240n+edge} 0)
+VSEL0 sel0d 0 pwl(0 0 60n 0 {60n+edge} {supply} 100n {supply} {100n+edge} 0 140n 0 {140n+edge} {supply} 180n {supply} {180n+edge} 0)
+VSEL1 sel1d 0 pwl(0 0 100n 0 {100n+edge} {supply} 180n {supply} {180n+edge} 0)
 VGEN gentled 0 0
 RRST rstd rst_n 50
 RSEL0 sel0d sel0 50
@@ -39,7 +39,7 @@ RGEN gentled gentle 50
 .control
 set num_threads=1
 save v(rf1) v(rf2) v(rf3) v(rf4) v(src) v(clk) v(sel0) v(sel1) v(gentle) v(vdd)
-tran 10p 300n 0 10p
+tran 20p 230n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata walk.dat v(rf1) v(rf2) v(rf3) v(rf4) v(src) v(clk) v(sel0) v(sel1) v(gentle) v(vdd)

@@ -36,11 +36,11 @@ RGEN gentled gentle 50
 .control
 set num_threads=1
 save v(vdd) i(vdd)
-tran 1n 3u
+tran 1n 2u
 
-* average over two whole select periods after 1 us
+* average over one whole select period after 1 us
 let supply_power = -v(vdd) * i(vdd)
-meas tran average_power avg supply_power from=1u to=3u
+meas tran average_power avg supply_power from=1u to=2u
 let avg_uw = average_power * 1e6
 echo "avg_uw = $&avg_uw"
 .endc

@@ -34,49 +34,6 @@ def load(path, drives):
     return envelope.read_waveforms(path, names)
 
 
-def reference_at(source_time, source, at_time):
-    """Level a lossless switch gives, half the open-circuit source envelope."""
-    return float(np.interp(at_time, source_time, source)) / 2
-
-
-def judge_walk(changes, envelopes, source_time, source):
-    gaps, makes, routed = [], [], 0
-    for change in changes:
-        reference = reference_at(source_time, source, change.stop - 1e-9)
-        gap = switching.gap(envelopes, change)
-        make = switching.make_time(envelopes, change)
-        ok = switching.routed(envelopes, change, reference)
-        gaps.append(gap)
-        makes.append(make)
-        routed += ok
-        print(f"change {change.old} to {change.new} at {change.edge * 1e9:.2f} ns: "
-              f"gap {gap * 1e9:.3f} ns, make {make * 1e9:.3f} ns, routed {ok}")
-    return {"gap_ns": f"{min(gaps) * 1e9:.4f}", "make_ns": f"{max(makes) * 1e9:.4f}", "routed": routed}
-
-
-def judge_hops(changes, envelopes, source_time, source):
-    routed = 0
-    after_gentle = []
-    for previous, change in zip([None] + changes[:-1], changes):
-        range_name = "gentle" if change.gentle else "fast"
-
-        # Time the change that follows a gentle one, and leave it out of the count
-        if previous is not None and previous.gentle:
-            make = switching.make_time(envelopes, change)
-            after_gentle.append(make)
-            print(f"change {change.old} to {change.new} at {change.edge * 1e9:.2f} ns, {range_name}, "
-                  f"after a gentle change: make {make * 1e9:.3f} ns")
-            continue
-
-        reference = reference_at(source_time, source, change.stop - 1e-9)
-        ok = switching.routed(envelopes, change, reference)
-        routed += ok
-        print(f"change {change.old} to {change.new} at {change.edge * 1e9:.2f} ns, {range_name}: routed {ok}")
-    if not after_gentle:
-        raise MeasurementError("no change follows a gentle one")
-    return {"routed": routed, "make_after_gentle_ns": f"{max(after_gentle) * 1e9:.4f}"}
-
-
 def main():
     options = arguments()
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / options.file
@@ -98,15 +55,15 @@ def main():
         source_time, source = envelope.envelope(time, columns["v(src)"], CARRIER_HZ)
 
         if options.hops:
-            figures = judge_hops(changes, envelopes, source_time, source)
+            figures = switching.judge_hops(changes, envelopes, source_time, source)
         else:
-            figures = judge_walk(changes, envelopes, source_time, source)
+            figures = switching.judge_walk(changes, envelopes, source_time, source)
     except MeasurementError as error:
         print(f"walk: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {value}")
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -15,7 +15,7 @@ XRG DRIVE GATE VSS sky130_fd_pr__res_high_po W=0.35 L=6.5
 XRB BODY VSS VSS sky130_fd_pr__res_high_po W=0.35 L=56
 
 * well junctions, sized from the drawn p-well (30 x 12 um) and deep n-well (36 x 18 um)
-XDPW BODY VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=360 perim=84
+XDPW BODY VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=360 pj=84
 XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=648 perim=108
 
 .ends pt_arm_series

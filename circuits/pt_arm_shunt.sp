@@ -14,7 +14,7 @@ XRG DRIVE GATE VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRB BODY VSS VSS sky130_fd_pr__res_high_po W=0.35 L=56
 
 * well junctions, p-well 16 x 12 um, deep n-well 22 x 18 um
-XDPW BODY VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=192 perim=56
+XDPW BODY VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=192 pj=56
 XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=396 perim=80
 
 .ends pt_arm_shunt

@@ -13,10 +13,11 @@ XRG IREF VBNG VSS sky130_fd_pr__res_high_po W=0.35 L=54
 XCG VBNG VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * gentle PMOS root, 4 uA into PG
+* L of 2 um matches the gentle make legs, so the mirror ratio holds across corners
 XN1 VBPG IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.6
 + ad=0.464 as=0.464 pd=3.78 ps=3.78
-XPG VBPG VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPG VBPG VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=8
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * fast PMOS root, 4 uA into a narrow diode
 * W/L of 2 puts VBPF near 0.8 V below VDD so the wide driver legs carry about 100 times this current
@@ -26,8 +27,8 @@ XPF VBPF VBPF VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fast NMOS root, 4 uA mirrored from PG
-XP3 VBNF VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP3 VBNF VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=8
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNF VBNF VBNF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -25,12 +25,14 @@ XNF NFAST VBNF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=10
 XNFS BOT FASTP NFAST VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* gentle legs, 2 uA, always on
-* W L of 2 um2 keeps their mismatch near 4 percent in moderate inversion
-XPG TOP VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNG BOT VBNG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.8
-+ ad=0.232 as=0.232 pd=2.18 ps=2.18
+* gentle legs, always on
+* the make leg carries 0.6 uA, so the gate crosses threshold slowly and the envelope rises over a few hundred ns
+* the break leg carries 3 uA, so the old gate is off well inside the 128-cycle dwell
+* W L of 2.4 um2 and 1.2 um2 keep their mismatch near 5 percent in moderate inversion
+XPG TOP VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.2
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+XNG BOT VBNG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.2
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * hold capacitor, 0.2 pF MIM
 * 2 pi f Rg C near 19 so a starved leg still holds the gate against RF through Rg

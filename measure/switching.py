@@ -110,17 +110,24 @@ def throw_envelopes(time, voltages, carrier_hz):
     return {throw: rf.envelope(time, voltages[throw], carrier_hz) for throw in voltages}
 
 
+def _trace(envelopes, throw):
+    """The (time, envelope) pair of one throw."""
+    if throw not in envelopes:
+        raise MeasurementError(f"no envelope for throw {throw}")
+    return envelopes[throw]
+
+
 def make_time(envelopes, change, level=0.9):
     """Time from the change's edge until the new throw reaches level of its final value."""
-    time, values = envelopes[change.new]
+    time, values = _trace(envelopes, change.new)
     final = _final_level(time, values, change)
     return rf.crossing(time, values, level * final, "rise", after=change.edge) - change.edge
 
 
 def gap(envelopes, change, lead=2e-9):
     """Break-before-make gap of one change, old throw at 10% to new throw at 10%."""
-    time, old = envelopes[change.old]
-    new_time, new = envelopes[change.new]
+    time, old = _trace(envelopes, change.old)
+    new_time, new = _trace(envelopes, change.new)
     if not np.array_equal(time, new_time):
         raise MeasurementError("old and new throw envelopes lie on different time grids")
     return rf.gap(time, old, new, change.edge - lead, min(change.stop, time[-1]))
@@ -128,7 +135,7 @@ def gap(envelopes, change, lead=2e-9):
 
 def routed(envelopes, change, reference, settle=1e-9):
     """Whether the change left its new throw routed, judged just before its window ends."""
-    time, _ = envelopes[change.new]
+    time, _ = _trace(envelopes, change.new)
     return rf.routed(envelopes, change.new, min(change.stop, time[-1]) - settle, reference)
 
 
@@ -140,3 +147,49 @@ def _final_level(time, values, change):
     if not np.any(inside):
         raise MeasurementError(f"no envelope samples at the end of the change at {change.edge:g} s")
     return float(np.mean(values[inside]))
+
+
+def reference_at(source_time, source, at_time):
+    """Level a lossless switch gives, half the open-circuit source envelope."""
+    return float(np.interp(at_time, source_time, source)) / 2
+
+
+def judge_walk(changes, envelopes, source_time, source, report=print):
+    """Worst gap, worst make time and routed count over a walk of changes."""
+    gaps, makes, routed_count = [], [], 0
+    for change in changes:
+        reference = reference_at(source_time, source, min(change.stop, source_time[-1]) - 1e-9)
+        change_gap = gap(envelopes, change)
+        make = make_time(envelopes, change)
+        ok = routed(envelopes, change, reference)
+        gaps.append(change_gap)
+        makes.append(make)
+        routed_count += ok
+        report(f"change {change.old} to {change.new} at {change.edge * 1e9:.2f} ns: "
+               f"gap {change_gap * 1e9:.3f} ns, make {make * 1e9:.3f} ns, routed {ok}")
+    return {"gap_ns": min(gaps) * 1e9, "make_ns": max(makes) * 1e9, "routed": routed_count}
+
+
+def judge_hops(changes, envelopes, source_time, source, report=print):
+    """Routed count of a hop sequence, and the make time of each change after a gentle one.
+
+    A change that follows a gentle change is timed on its own and left out
+    of the routed count.
+    """
+    routed_count = 0
+    after_gentle = []
+    for previous, change in zip([None] + changes[:-1], changes):
+        range_name = "gentle" if change.gentle else "fast"
+        if previous is not None and previous.gentle:
+            make = make_time(envelopes, change)
+            after_gentle.append(make)
+            report(f"change {change.old} to {change.new} at {change.edge * 1e9:.2f} ns, {range_name}, "
+                   f"after a gentle change: make {make * 1e9:.3f} ns")
+            continue
+        reference = reference_at(source_time, source, min(change.stop, source_time[-1]) - 1e-9)
+        ok = routed(envelopes, change, reference)
+        routed_count += ok
+        report(f"change {change.old} to {change.new} at {change.edge * 1e9:.2f} ns, {range_name}: routed {ok}")
+    if not after_gentle:
+        raise MeasurementError("no change follows a gentle one")
+    return {"routed": routed_count, "make_after_gentle_ns": max(after_gentle) * 1e9}

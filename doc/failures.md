@@ -14,6 +14,6 @@ The p-well to deep n-well junction was first drawn with sky130_fd_pr__diode_pw2n
 
 pt_bias first named VBNG as a port without tying it to the reference diode, which gave a singular matrix. VBNG now comes from the IREF diode through a 50 kohm res_high_po and a 0.5 pF MIM, which also keeps kicks on the IREF pin away from the gentle legs.
 
-## Slow and noisy transients with the well junction
+## Floating p-wells charged by the junction card
 
-The kit's pw2dn junction carries a series resistance of about 1e-9 ohm in ngspice. With trapezoidal integration that stiff node rings, every time point takes nine to twelve Newton iterations, and the break-before-make gap scattered by 0.8 ns from one change to the next at tt. The benches now integrate with Gear's method at a 10 ps maximum step, where the four gaps of the walk agree within 10 ps and a run takes 40% less time.
+The combined library's pw2dn card gives the p-well to deep n-well junction a series resistance of 9e-10 ohm in ngspice. That stiff node made every transient take nine to twelve Newton iterations a time point, scattered the break-before-make gap of the walk by 0.8 ns from one change to the next, and pumped charge into the floating p-wells. The series bodies rose to about 0.6 V within 200 ns, under Gear's method even with the gate held still, and the power bench stopped with a time step too small near 400 ns under both integration methods. A single arm whose junction has no series resistance keeps its body at 0 V, so the charge is an artefact of the card. The arms now use the kit's own noresistor card for this junction (libs.tech/ngspice/parasitics), scaled to the corner's junction capacitance by circuits/pt_well_junction.sp, and the benches integrate with the trapezoidal rule.
