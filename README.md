@@ -24,7 +24,42 @@ The series and shunt arms are nfet_01v8 devices in deep n-well whose gate and bo
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads, in the run `signoff run signoff/polethrow.toml` of 2026-12-22 on this project's machine. None comes from an extracted layout, because the core is not drawn yet, and none from the Verilog-A model, which is not written yet. The worst corner is the worst over ss_cold, ss_hot, ff_cold, ff_hot and tt, and over 30 mismatch samples where the row has them.
+
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| Insertion loss at 2.45 GHz (sparam) | at most 1.5 dB | 0.586 dB | 0.808 dB | ss_hot |
+| Throw-to-throw isolation at 2.45 GHz (sparam) | at least 25 dB | 43.4 dB | 38.9 dB | ss_hot |
+| S11 at ANT, 0.1 to 2.5 GHz, stretch (sparam) | at most -12 dB | -12.4 dB | -11.2 dB (missed) | ss_hot |
+| Compression at +6 dBm, worst range (compression) | at most 1 dB | 0.005 dB | 0.021 dB | ff_hot |
+| Compression at +10 dBm, stretch (compression) | at most 1 dB | 0.083 dB | 0.268 dB | ff_hot |
+| Fast make, registering edge to 90% (fast) | at most 45 ns | 13.6 ns | 14.6 ns | ss_cold |
+| Throws routed in turn (fast) | at least 4 | 4 | 4 | every corner |
+| Gentle rise, 10 to 90% (gentle) | 150 ns to 1 us | 467 ns | 197 ns and 551 ns | ff_hot and ss_hot |
+| Gap in every mismatch sample (bbm, 30 samples) | at least 2 ns | | 7.54 ns | ss_hot sample 29 |
+| Insertion loss in every mismatch sample (sparam, 30 samples) | at most 1.5 dB | | 0.809 dB | ss_hot sample 13 |
+| Average supply power, 1 MHz select (power) | at most 200 uW | 67.2 uW | | tt only |
+| Hop sequence, changes routed (hops) | at least 13 | 13 | | tt only |
+| Fast make after a gentle change (hops, project row) | at most 45 ns | 23.6 ns | | tt only |
+| Gap over the walk from the gentle range (bbm, project row) | at least 2 ns | 8.11 ns | 7.11 ns | ff_hot |
+| Sequencer bench failures, checks, reset unknowns (logic) | 0, at least 1000, 0 | 0, 628870, 0 | | Icarus |
+| Model agreement (model) | at most 0.2 dB | not built | | |
+| Flow violations and slack (flow) | 0, at least 0 ns | not built | | |
+
+The verdict of that run was SIGNOFF OPEN: every row passed but the model and flow rows, which are listed in signoff/pending with the parts that are not built yet. Both planted faults were caught. The whole run took 30.5 minutes of wall time and 127 minutes of CPU time on 8 cores.
+
+One run of each bench at tt took the following CPU time, timed on `signoff sim ... --corner tt --samples 0` on this project's machine.
+
+| Bench | What it runs | CPU time at tt |
+|---|---|---|
+| hops | the macro with its sequencer, twelve fast changes, a gentle one and a fast one, 3 us | 29 min |
+| fast | the macro with its sequencer, four fast changes, 230 ns | 5.6 min |
+| power | the macro with its sequencer, select at 1 MHz, 2 us | 5.3 min |
+| gentle | bias, drivers and core, one gentle break and make | 2.7 min |
+| compression | bias, drivers and core, three levels in each range | 2.2 min |
+| bbm | bias, drivers and core, the fast walk from the gentle range | 24 s |
+| sparam | bias, drivers and core, four selections | 8 s |
+| logic | sequencer bench in Icarus | 2 s |
 
 ## Getting started
 

@@ -17,3 +17,15 @@ pt_bias first named VBNG as a port without tying it to the reference diode, whic
 ## Floating p-wells charged by the junction card
 
 The combined library's pw2dn card gives the p-well to deep n-well junction a series resistance of 9e-10 ohm in ngspice. That stiff node made every transient take nine to twelve Newton iterations a time point, scattered the break-before-make gap of the walk by 0.8 ns from one change to the next, and pumped charge into the floating p-wells. The series bodies rose to about 0.6 V within 200 ns, under Gear's method even with the gate held still, and the power bench stopped with a time step too small near 400 ns under both integration methods. A single arm whose junction has no series resistance keeps its body at 0 V, so the charge is an artefact of the card. The arms now use the kit's own noresistor card for this junction (libs.tech/ngspice/parasitics), scaled to the corner's junction capacitance by circuits/pt_well_junction.sp, and the benches integrate with the trapezoidal rule.
+
+## Gentle envelope rising too fast
+
+With one 2 uA gentle leg for both edges, the new throw's envelope rose from 10 to 90% in 84 ns at tt, under the 150 ns limit, while the old gate took 554 ns to fall below 0.2 V. Slowing one current could not fix both, because the fall covers the whole 1.6 V of the gate while the rise needs only the few hundred millivolts around threshold. The make leg now carries 0.6 uA and the break leg 3 uA.
+
+## Gentle mirror ratio moving with the corner
+
+The first 0.6 uA make leg (L = 2 um) mirrored a PMOS root of L = 1 um, so its ratio moved with the process and the rise at ff_hot fell below 150 ns. The root and the leg now share L = 2 um.
+
+## Rise measured from the leak plateau
+
+The first gentle measurement took the initial envelope over the first 5% of a window that began 10 ns before the make, which already held the 15 to 20% leak level that the throw shows as soon as its shunt lets go. The 10% point then fell inside the gate's climb and the rise read 236 ns where it is 467 ns. The window now starts 200 ns before the make, while the throw is still shunted, so the 10% point is the shunt's release, as the gentle range intends.
