@@ -65,7 +65,7 @@ RL2 rf2 0 50
 RL3 rf3 0 50
 RL4 rf4 0 50
 
-.tran 20p {stop} 0 20p
+.tran 10p {stop}
 
 .control
 save v(fast) v(level) v(source) v(rf1)

@@ -17,6 +17,7 @@ REFERENCE_DBM = -10
 LEVELS_DBM = (6, 10)
 RANGES = ("fast", "gentle")
 MINIMUM_HOLD = 50e-9
+HOLD_TOLERANCE = 0.01
 MEASURED_FRACTION = 1 / 3
 POWER_TOLERANCE_DB = 0.05
 NAMES = ("v(fast)", "v(level)", "v(source)", "v(rf1)")
@@ -55,6 +56,7 @@ def gains(path):
 
     # Measure each hold over its last part
     result = {}
+    durations = {}
     for start, stop in plateaus(time, level):
         peak = float(np.interp(stop, time, level))
         power = available_dbm(peak)
@@ -74,14 +76,20 @@ def gains(path):
         if not source > 0 or not output > 0:
             raise MeasurementError(f"no tone in the hold from {start:g} s to {stop:g} s")
         result[key] = 20 * math.log10(output / source)
+        durations[key] = stop - start
         print(f"{name} range, {nearest:+d} dBm: gain {result[key]:.3f} dB "
               f"from {window[0] * 1e9:.1f} ns to {window[1] * 1e9:.1f} ns")
 
-    # Check every level was held in both ranges
+    # Check every level was held in both ranges, each for as long as the others
     missing = [f"{dbm:+d} dBm {name}" for name in RANGES for dbm in (REFERENCE_DBM,) + LEVELS_DBM
                if (name, dbm) not in result]
     if missing:
         raise MeasurementError(f"no hold for {', '.join(missing)}")
+    for name in RANGES:
+        lengths = [length for (hold_range, _), length in durations.items() if hold_range == name]
+        if min(lengths) < (1 - HOLD_TOLERANCE) * max(lengths):
+            raise MeasurementError(f"{name} range holds last {min(lengths):g} s to {max(lengths):g} s, "
+                                   "so the run stopped early")
     return result
 
 

@@ -7,12 +7,9 @@
 .param carrier=2.45G
 .param peak=0.2
 .param edge=100p
-.param ramp=4n
 .param break=50n
 .param shunt={break+1270n}
 .param make={break+1280n}
-.param quiet={break+1000n}
-.param resume={make-250n}
 .param stop={make+1600n}
 
 * supply and reference current
@@ -22,7 +19,7 @@ IREF vdd iref 10u
 * switch, bias and drivers
 XDUT ant rf1 rf2 rf3 rf4 s1 s2 s3 s4 h1 h2 h3 h4 fast iref vdd 0 pt_switch
 
-* driver inputs through 50 ohm, gentle range
+* driver inputs through 50 ohm, gentle range, throw 1 to throw 2
 VS1 s1d 0 PWL(0 {supply} {break} {supply} {break+edge} 0)
 VS2 s2d 0 PWL(0 0 {make} 0 {make+edge} {supply})
 VS3 s3d 0 0
@@ -43,10 +40,7 @@ RH4 h4d h4 50
 RF fastd fast 50
 
 * carrier, -10 dBm available from 50 ohm
-* It runs over the fall and over the rise, and rests in between to save time steps.
-VTONE tone 0 SIN(0 {peak} {carrier})
-VGATE gate 0 PWL(0 0 {ramp} 1 {quiet} 1 {quiet+ramp} 0 {resume} 0 {resume+ramp} 1)
-BANT source 0 V=v(tone)*v(gate)
+VANT source 0 SIN(0 {peak} {carrier})
 RANT source ant 50
 
 * throw loads
@@ -55,13 +49,13 @@ RL2 rf2 0 50
 RL3 rf3 0 50
 RL4 rf4 0 50
 
-.tran 1n {stop}
+.tran 10p {stop}
 
 .control
-save v(s1) v(s2) v(gate) v(rf2) v(xdut.xc.xs1.gate)
+save v(s1) v(s2) v(rf2) v(xdut.xc.xs1.gate)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata gentle.txt v(s1) v(s2) v(gate) v(rf2) v(xdut.xc.xs1.gate)
+wrdata gentle.txt v(s1) v(s2) v(rf2) v(xdut.xc.xs1.gate)
 .endc
 .end

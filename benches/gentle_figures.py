@@ -14,7 +14,7 @@ CARRIER_HZ = 2.45e9
 OFF_LEVEL = 0.2
 LEAD = 200e-9
 SETTLE = 1.5e-6
-NAMES = ("v(s1)", "v(s2)", "v(gate)", "v(rf2)", "v(xdut.xc.xs1.gate)")
+NAMES = ("v(s1)", "v(s2)", "v(rf2)", "v(xdut.xc.xs1.gate)")
 
 
 def edge(time, voltage, direction):
@@ -23,17 +23,9 @@ def edge(time, voltage, direction):
     return envelope.crossing(time, voltage, half, direction)
 
 
-def require_carrier(time, gate, start, stop, what):
-    """Refuse a judged window in which the carrier is not at full amplitude."""
-    inside = (time >= start) & (time <= stop)
-    if not np.any(inside) or np.min(gate[inside]) < 0.999:
-        raise MeasurementError(f"carrier is not steady over the {what} ({start:g} s to {stop:g} s)")
-
-
 def figures(path):
     print(f"reading {path}")
     time, columns = envelope.read_waveforms(path, NAMES)
-    gate = columns["v(gate)"]
 
     # Find the break and the make
     break_time = edge(time, columns["v(s1)"], "fall")
@@ -42,16 +34,14 @@ def figures(path):
 
     # Time the old series gate going off
     off_time = envelope.crossing(time, columns["v(xdut.xc.xs1.gate)"], OFF_LEVEL, "fall", after=break_time)
-    require_carrier(time, gate, break_time, off_time, "fall")
-    fall = off_time - break_time
+    if off_time > make_time:
+        raise MeasurementError(f"old series gate is still above {OFF_LEVEL} V at the make")
 
     # Time the rise of the new throw envelope
-    start, stop = make_time - LEAD, make_time + SETTLE
-    require_carrier(time, gate, start - 1 / CARRIER_HZ, stop + 1 / CARRIER_HZ, "rise")
     print("demodulating RF2")
     centres, amplitude = envelope.envelope(time, columns["v(rf2)"], CARRIER_HZ)
-    rise = envelope.rise_time(centres, amplitude, start, stop)
-    return fall, rise
+    rise = envelope.rise_time(centres, amplitude, make_time - LEAD, make_time + SETTLE)
+    return off_time - break_time, rise
 
 
 def main():

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Gentle dwell against mismatch. Near subthreshold the gentle current varies by about 11% in one sigma at 125 C, and no row ran the gentle bench with mismatch.
      - medium
      - Gentle legs of W L = 2 um2 in moderate inversion, fed from a 10 uA reference diode of L = 1 um. GENTLE_DWELL must be at least 1.5 times the slowest turn-off over corners and 30 samples.
-     - the recorded 30-sample gentle run is not run yet (signoff/pending)
+     - 30-sample gentle runs at ss_cold and ff_cold outside CI (doc/gentle_dwell.md): slowest turn-off 444 ns against the 1.28 us dwell
    * - DR-7
      - Range change from gentle to fast. A bias node built from long-channel devices settles in about 65 ns, so the first fast make after a gentle one misses 45 ns.
      - low

@@ -29,3 +29,7 @@ The first 0.6 uA make leg (L = 2 um) mirrored a PMOS root of L = 1 um, so its ra
 ## Rise measured from the leak plateau
 
 The first gentle measurement took the initial envelope over the first 5% of a window that began 10 ns before the make, which already held the 15 to 20% leak level that the throw shows as soon as its shunt lets go. The 10% point then fell inside the gate's climb and the rise read 236 ns where it is 467 ns. The window now starts 200 ns before the make, while the throw is still shunted, so the 10% point is the shunt's release, as the gentle range intends.
+
+## Gentle rise on a knife edge under mismatch (open)
+
+Between the new shunt's release and the new series gate reaching threshold, the new throw carries 11 to 13% of its final envelope through its off series arm. The 10% point of the rise therefore falls either at the shunt's release or inside the gate's climb, and in 7 of 30 mismatch samples at ff_cold it moved into the climb and the rise read 129 to 156 ns. The fix is to move the plateau well away from 10%, for example with a narrower series device, whose lower off capacitance the insertion loss margin can pay for, and to size the make leg again for the climb alone. It is listed in signoff/pending.
