@@ -11,4 +11,4 @@ At the nominal corners the turn-off is 321 ns (ss_hot) to 391 ns (ff_cold), from
 
 The slowest turn-off over both corners and all 60 samples is 444 ns, and 1.5 times that is 666 ns, so the 1.28 us dwell holds with a factor of 2.9 on the slowest sample. GENTLE_DWELL stays at 128 cycles.
 
-The same runs show a weakness of the gentle rise that the nominal corners hide. Once the new shunt lets go, the new throw sits on a plateau of 11 to 13% of its final envelope (11.2% at ff_cold) until its series gate nears threshold, because the unloaded ANT reaches it through the off series arm. Where the plateau stays above 10%, the rise is timed from the shunt's release. In 7 of the 30 ff_cold samples the plateau fell below 10%, the 10% point moved into the gate's climb, and the rise read 129 to 156 ns, four of them below the 150 ns limit. The locked rise row has no mismatch samples and passes at every corner, but the case stays in signoff/pending until the plateau is moved well away from 10%.
+The same runs show a weakness of the gentle rise that the nominal corners hide. Once the new shunt lets go, the new throw sits on a plateau of 11 to 13% of its final envelope (11.2% at ff_cold) until its series gate nears threshold, because the unloaded ANT reaches it through the off series arm. Where the plateau stays above 10%, the rise is timed from the shunt's release. In 7 of the 30 ff_cold samples the plateau fell below 10%, the 10% point moved into the gate's climb, and the rise read 129 to 156 ns, six of them below the 150 ns limit. The locked rise row has no mismatch samples and passes at every corner, but the case stays in signoff/pending until the plateau is moved well away from 10%.
