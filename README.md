@@ -24,18 +24,18 @@ The series and shunt arms are nfet_01v8 devices in deep n-well whose gate and bo
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the run `signoff run signoff/polethrow.toml` of 2026-12-22 on this project's machine. None comes from an extracted layout, because the core is not drawn yet, and none from the Verilog-A model, which is not written yet. The worst corner is the worst over ss_cold, ss_hot, ff_cold, ff_hot and tt, and over 30 mismatch samples where the row has them.
+Every figure below comes from the schematic with estimated wire loads, in the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone on 2026-12-22, on this project's machine. None comes from an extracted layout, because the core is not drawn yet, and none from the Verilog-A model, which is not written yet. The worst corner is the worst over ss_cold, ss_hot, ff_cold, ff_hot and tt, and over 30 mismatch samples where the row has them.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
 | Insertion loss at 2.45 GHz (sparam) | at most 1.5 dB | 0.586 dB | 0.808 dB | ss_hot |
 | Throw-to-throw isolation at 2.45 GHz (sparam) | at least 25 dB | 43.4 dB | 38.9 dB | ss_hot |
 | S11 at ANT, 0.1 to 2.5 GHz, stretch (sparam) | at most -12 dB | -12.4 dB | -11.2 dB (missed) | ss_hot |
-| Compression at +6 dBm, worst range (compression) | at most 1 dB | 0.005 dB | 0.021 dB | ff_hot |
-| Compression at +10 dBm, stretch (compression) | at most 1 dB | 0.083 dB | 0.268 dB | ff_hot |
+| Compression at +6 dBm, worst range (compression) | at most 1 dB | 0.006 dB | 0.023 dB | ff_hot |
+| Compression at +10 dBm, stretch (compression) | at most 1 dB | 0.086 dB | 0.273 dB | ff_hot |
 | Fast make, registering edge to 90% (fast) | at most 45 ns | 13.6 ns | 14.6 ns | ss_cold |
 | Throws routed in turn (fast) | at least 4 | 4 | 4 | every corner |
-| Gentle rise, 10 to 90% (gentle) | 150 ns to 1 us | 467 ns | 197 ns and 551 ns | ff_hot and ss_hot |
+| Gentle rise, 10 to 90% (gentle) | 150 ns to 1 us | 467 ns | 197 ns and 552 ns | ff_hot and ss_hot |
 | Gap in every mismatch sample (bbm, 30 samples) | at least 2 ns | | 7.54 ns | ss_hot sample 29 |
 | Insertion loss in every mismatch sample (sparam, 30 samples) | at most 1.5 dB | | 0.809 dB | ss_hot sample 13 |
 | Average supply power, 1 MHz select (power) | at most 200 uW | 67.2 uW | | tt only |
@@ -46,7 +46,7 @@ Every figure below comes from the schematic with estimated wire loads, in the ru
 | Model agreement (model) | at most 0.2 dB | not built | | |
 | Flow violations and slack (flow) | 0, at least 0 ns | not built | | |
 
-The verdict of that run was SIGNOFF OPEN: every row passed but the model and flow rows, which are listed in signoff/pending with the parts that are not built yet. Both planted faults were caught. The whole run took 30.5 minutes of wall time and 127 minutes of CPU time on 8 cores.
+The verdict of that run was SIGNOFF OPEN: every row passed but the model and flow rows, which are listed in signoff/pending with the parts that are not built yet. Both planted faults were caught. The whole of `.ci/run` took 33 minutes of wall time on 8 cores, of which the spec check took 1964 s. The 30-sample gentle runs in doc/gentle_dwell.md show that the gentle rise can fall below 150 ns under mismatch at ff_cold, which the locked row does not sample. That case is open in signoff/pending.
 
 One run of each bench at tt took the following CPU time, timed on `signoff sim ... --corner tt --samples 0` on this project's machine.
 
@@ -55,8 +55,8 @@ One run of each bench at tt took the following CPU time, timed on `signoff sim .
 | hops | the macro with its sequencer, twelve fast changes, a gentle one and a fast one, 3 us | 29 min |
 | fast | the macro with its sequencer, four fast changes, 230 ns | 5.6 min |
 | power | the macro with its sequencer, select at 1 MHz, 2 us | 5.3 min |
-| gentle | bias, drivers and core, one gentle break and make | 2.7 min |
-| compression | bias, drivers and core, three levels in each range | 2.2 min |
+| gentle | bias, drivers and core, one gentle break and make | 3.9 min |
+| compression | bias, drivers and core, three levels in each range | 2.6 min |
 | bbm | bias, drivers and core, the fast walk from the gentle range | 24 s |
 | sparam | bias, drivers and core, four selections | 8 s |
 | logic | sequencer bench in Icarus | 2 s |
@@ -87,6 +87,16 @@ make test
 The project needs the `signoff` command, which judges every locked row of the specification at its corners and prints one verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints. The configuration signoff/polethrow.toml includes the project's copy of the locked limits, signoff/polethrow.limits.toml.
 
 polethrow has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The bias mirror is fed from the IREF pin and starts with the reference current. The reset test and the first make after reset cover the power-up state.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/datasheet.md | ranges, timing, RF figures, pins and supply |
+| doc/design_review.rst | the failing cases found in the plan, their fixes and the runs that cover them |
+| doc/failures.md | design failures met, with cause and fix |
+| doc/crossings.md | the blocks' shortest benches at the supply and temperature crossings |
+| doc/gentle_dwell.md | the 30-sample gentle runs that check the 128-cycle dwell |
 
 ## Pins
 

@@ -2,7 +2,7 @@
 
 The gentle dwell is 128 cycles of the 100 MHz clock, 1.28 us from the break to the make. It must be at least 1.5 times the slowest turn-off of the old series arm, timed from the break to its gate falling below 0.2 V, over the corners and 30 mismatch samples. The turn-off is set by the 3 uA break leg of the series driver, which discharges the 0.2 pF hold capacitor and the arm's gate through its gate resistor.
 
-At the nominal corners the turn-off is 321 ns (ss_hot) to 391 ns (ff_cold), from the gentle bench in `signoff run signoff/polethrow.toml` of 2026-12-22. The two slowest corners, ff_cold and ss_cold, differ by 1.2 ns, so both were run with 30 mismatch samples outside CI, as `signoff sim signoff/polethrow.toml gentle --corner CORNER --samples 30`, on the schematic.
+At the nominal corners the turn-off is 321 ns (ss_hot) to 391 ns (ff_cold), from the gentle bench in `signoff run signoff/polethrow.toml` of 2026-12-22. The two slowest corners, ff_cold and ss_cold, differ by 1.2 ns, so both were run with 30 mismatch samples outside CI, as `signoff sim signoff/polethrow.toml gentle --corner CORNER --samples 30`, on the schematic. Those two runs used the gentle bench as it then stood, with the carrier gated off between the fall and the rise and a 1 ns maximum time step. The bench now runs the carrier throughout at a 10 ps step, which moved the nominal rise at tt from 466.6 to 467.0 ns, and the mismatch runs were not repeated with it.
 
 | Corner | Turn-off, nominal | Turn-off over 30 samples | Rise over 30 samples |
 |---|---|---|---|
