@@ -75,12 +75,9 @@ def clocked_changes(time, clock, select_low, select_high, gentle, supply, first_
         changes.append(Change(edge, current, throw, level_at(time, gentle, sample, threshold), float(time[-1])))
         current = throw
 
-    # Close each window at the next change
-    for change, following in zip(changes, changes[1:]):
-        change.stop = following.edge
     if not changes:
         raise MeasurementError("the select inputs never change the throw")
-    return changes
+    return _close_windows(changes)
 
 
 def driven_changes(time, drives, supply):
@@ -98,10 +95,15 @@ def driven_changes(time, drives, supply):
         if not following:
             raise MeasurementError(f"no drive rises after throw {old} breaks at {edge:g} s")
         changes.append(Change(edge, old, following[0][1], False, float(time[-1])))
-    for change, following in zip(changes, changes[1:]):
-        change.stop = following.edge
     if not changes:
         raise MeasurementError("no series drive ever falls")
+    return _close_windows(changes)
+
+
+def _close_windows(changes):
+    """End each change's window at the next change's edge."""
+    for change, following in zip(changes, changes[1:]):
+        change.stop = following.edge
     return changes
 
 
@@ -133,10 +135,16 @@ def gap(envelopes, change, lead=2e-9):
     return rf.gap(time, old, new, change.edge - lead, min(change.stop, time[-1]))
 
 
-def routed(envelopes, change, reference, settle=1e-9):
-    """Whether the change left its new throw routed, judged just before its window ends."""
+def routed(envelopes, change, source_time, source, settle=1e-9):
+    """Whether the change left its new throw routed, judged just before its window ends.
+
+    The reference is the level a lossless switch gives, half the
+    open-circuit source envelope at that time.
+    """
     time, _ = _trace(envelopes, change.new)
-    return rf.routed(envelopes, change.new, min(change.stop, time[-1]) - settle, reference)
+    at_time = min(change.stop, time[-1], source_time[-1]) - settle
+    reference = float(np.interp(at_time, source_time, source)) / 2
+    return rf.routed(envelopes, change.new, at_time, reference)
 
 
 def _final_level(time, values, change):
@@ -149,19 +157,13 @@ def _final_level(time, values, change):
     return float(np.mean(values[inside]))
 
 
-def reference_at(source_time, source, at_time):
-    """Level a lossless switch gives, half the open-circuit source envelope."""
-    return float(np.interp(at_time, source_time, source)) / 2
-
-
 def judge_walk(changes, envelopes, source_time, source, report=print):
     """Worst gap, worst make time and routed count over a walk of changes."""
     gaps, makes, routed_count = [], [], 0
     for change in changes:
-        reference = reference_at(source_time, source, min(change.stop, source_time[-1]) - 1e-9)
         change_gap = gap(envelopes, change)
         make = make_time(envelopes, change)
-        ok = routed(envelopes, change, reference)
+        ok = routed(envelopes, change, source_time, source)
         gaps.append(change_gap)
         makes.append(make)
         routed_count += ok
@@ -186,8 +188,7 @@ def judge_hops(changes, envelopes, source_time, source, report=print):
             report(f"change {change.old} to {change.new} at {change.edge * 1e9:.2f} ns, {range_name}, "
                    f"after a gentle change: make {make * 1e9:.3f} ns")
             continue
-        reference = reference_at(source_time, source, min(change.stop, source_time[-1]) - 1e-9)
-        ok = routed(envelopes, change, reference)
+        ok = routed(envelopes, change, source_time, source)
         routed_count += ok
         report(f"change {change.old} to {change.new} at {change.edge * 1e9:.2f} ns, {range_name}: routed {ok}")
     if not after_gentle:
