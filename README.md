@@ -46,7 +46,7 @@ Every figure below comes from the schematic with estimated wire loads, in the `s
 | Model agreement (model) | at most 0.2 dB | not built | | |
 | Flow violations and slack (flow) | 0, at least 0 ns | not built | | |
 
-The verdict of that run was SIGNOFF OPEN: every row passed but the model and flow rows, which are listed in signoff/pending with the parts that are not built yet. Both planted faults were caught. The whole of `.ci/run` took 33 minutes of wall time on 8 cores, of which the spec check took 1964 s. The 30-sample gentle runs in doc/gentle_dwell.md show that the gentle rise can fall below 150 ns under mismatch at ff_cold, which the locked row does not sample. That case is open in signoff/pending.
+The verdict of that run was SIGNOFF OPEN: every row passed but the model and flow rows, which are listed in signoff/pending with the parts that are not built yet. Both planted faults were caught. The whole of `.ci/run` took 34 minutes of wall time on 8 cores, of which the spec check took 2048 s. The 30-sample gentle runs in doc/gentle_dwell.md show that the gentle rise can fall below 150 ns under mismatch at ff_cold, which the locked row does not sample. That case is open in signoff/pending.
 
 One run of each bench at tt took the following CPU time, timed on `signoff sim ... --corner tt --samples 0` on this project's machine.
 
