@@ -52,10 +52,10 @@ RL4 rf4 0 50
 .tran 10p {stop}
 
 .control
-save v(s1) v(s2) v(rf2) v(xdut.xc.xs1.gate)
+save v(s1) v(s2) v(rf2) v(xdut.gs1)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata gentle.txt v(s1) v(s2) v(rf2) v(xdut.xc.xs1.gate)
+wrdata gentle.txt v(s1) v(s2) v(rf2) v(xdut.gs1)
 .endc
 .end

@@ -14,7 +14,7 @@ CARRIER_HZ = 2.45e9
 OFF_LEVEL = 0.2
 LEAD = 200e-9
 SETTLE = 1.5e-6
-NAMES = ("v(s1)", "v(s2)", "v(rf2)", "v(xdut.xc.xs1.gate)")
+NAMES = ("v(s1)", "v(s2)", "v(rf2)", "v(xdut.gs1)")
 
 
 def edge(time, voltage, direction):
@@ -33,7 +33,7 @@ def figures(path):
     print(f"break at {break_time * 1e9:.2f} ns, make at {make_time * 1e9:.2f} ns")
 
     # Time the old series gate going off
-    off_time = envelope.crossing(time, columns["v(xdut.xc.xs1.gate)"], OFF_LEVEL, "fall", after=break_time)
+    off_time = envelope.crossing(time, columns["v(xdut.gs1)"], OFF_LEVEL, "fall", after=break_time)
     if off_time > make_time:
         raise MeasurementError(f"old series gate is still above {OFF_LEVEL} V at the make")
 

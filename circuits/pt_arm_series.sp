@@ -1,6 +1,6 @@
 * polethrow series arm
 
-.subckt pt_arm_series ANT THROW DRIVE VDD VSS
+.subckt pt_arm_series ANT THROW DRIVE BODY VSS
 
 * switch device, 50 fingers of 6 um in deep n-well
 * 300 um sets Ron near 4 ohm at ss_hot for the 1.5 dB loss row
@@ -13,9 +13,5 @@ XRG DRIVE GATE VSS sky130_fd_pr__res_high_po W=0.35 L=6.5
 
 * body resistor, 52 kohm to ground so the p-well follows the RF swing
 XRB BODY VSS VSS sky130_fd_pr__res_high_po W=0.35 L=56
-
-* well junctions, sized from the drawn p-well (30 x 12 um) and deep n-well (36 x 18 um)
-XDPW BODY VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=360 pj=84
-XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=648 perim=108
 
 .ends pt_arm_series

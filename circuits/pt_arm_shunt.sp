@@ -1,6 +1,6 @@
 * polethrow shunt arm
 
-.subckt pt_arm_shunt THROW DRIVE VDD VSS
+.subckt pt_arm_shunt THROW DRIVE BODY VSS
 
 * shunt device, 20 fingers of 6 um in deep n-well
 * 120 um gives 15 to 20 ohm for isolation while adding little throw capacitance
@@ -12,9 +12,5 @@ XRG DRIVE GATE VSS sky130_fd_pr__res_high_po W=0.35 L=16
 
 * body resistor, 52 kohm
 XRB BODY VSS VSS sky130_fd_pr__res_high_po W=0.35 L=56
-
-* well junctions, p-well 16 x 12 um, deep n-well 22 x 18 um
-XDPW BODY VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=192 pj=56
-XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=396 perim=80
 
 .ends pt_arm_shunt

@@ -18,7 +18,20 @@ XDH3 SH3 GH3 VBNF VBPF VDD VSS pt_driver_shunt
 XDH4 SH4 GH4 VBNF VBPF VDD VSS pt_driver_shunt
 
 * core
-XC ANT RF1 RF2 RF3 RF4 GS1 GS2 GS3 GS4 GH1 GH2 GH3 GH4 VDD VSS pt_core
+XC ANT RF1 RF2 RF3 RF4 GS1 GS2 GS3 GS4 GH1 GH2 GH3 GH4
++ BS1 BS2 BS3 BS4 BH1 BH2 BH3 BH4 VDD VSS pt_core
+
+* well junctions of the core, p-well to deep n-well on each body and deep n-well to substrate
+* sized from the estimated wells until the drawn ones replace them
+XJS1 BS1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=360 pj=84
+XJS2 BS2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=360 pj=84
+XJS3 BS3 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=360 pj=84
+XJS4 BS4 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=360 pj=84
+XJH1 BH1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=192 pj=56
+XJH2 BH2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=192 pj=56
+XJH3 BH3 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=192 pj=56
+XJH4 BH4 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=192 pj=56
+XJW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=4176 perim=752
 
 * estimated wiring, drivers to arms and bias lines
 CGS1 GS1 VSS 20f
