@@ -66,7 +66,7 @@ foreach throw $throws
   end
   alter vs{$throw} dc = $supply
   alter vh{$throw} dc = 0
-  sp lin 25 0.1G 2.5G
+  sp lin 49 0.1G 2.5G
 
   * write the five-port touchstone, four pairs a line
   let count = length(frequency)

@@ -1,5 +1,7 @@
 """Envelope measurement tests."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -8,6 +10,7 @@ from measure import MeasurementError, envelope
 CARRIER = 2.45e9
 PERIOD = 1 / CARRIER
 NS = 1e-9
+WAVEFORMS = Path(__file__).resolve().parent / "cases" / "waveforms"
 
 
 def jittered_time(stop, points_per_period=25, seed=1):
@@ -25,14 +28,6 @@ def tone(time, level):
 
 def ramp(time, begin, end):
     return np.clip((time - begin) / (end - begin), 0.0, 1.0)
-
-
-def write_waveforms(path, header, rows):
-    """Write a file laid out like ngspice wrdata with wr_singlescale and wr_vecnames."""
-    lines = [" " + " ".join(f"{name:<24}" for name in header)]
-    lines += [" " + "  ".join(f"{value: .15e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def test_steady_tone_envelope():
@@ -180,62 +175,46 @@ def test_routed_refuses_bad_requests():
         envelope.routed(envelopes, 3, 5 * NS, 0.5)
 
 
-def test_read_waveforms_round_trip(tmp_path):
-    time = jittered_time(40 * NS)
-    rows = np.column_stack((time, tone(time, 0.3), tone(time, 0.01)))
-    path = write_waveforms(tmp_path / "tone.data", ["time", "v(rf1)", "v(rf2)"], rows)
-
-    read_time, columns = envelope.read_waveforms(path, ["V(RF2)", "v(rf1)"])
-    measured = envelope.amplitude(read_time, columns["v(rf1)"], CARRIER, 5 * NS, 35 * NS)
-    print(f"read {read_time.size} rows, v(rf1) amplitude {measured:.5f} V")
-    assert np.allclose(read_time, time, rtol=1e-14, atol=0)
-    assert np.allclose(columns["V(RF2)"], rows[:, 2], rtol=1e-14)
+def test_read_waveforms_round_trip():
+    # Read a 0.3 V tone on v(rf1) and a 10 mV one on v(rf2), 20 ns long
+    read_time, columns = envelope.read_waveforms(WAVEFORMS / "tone.data", ["V(RF2)", "v(rf1)"])
+    measured = envelope.amplitude(read_time, columns["v(rf1)"], CARRIER, 5 * NS, 15 * NS)
+    small = envelope.amplitude(read_time, columns["V(RF2)"], CARRIER, 5 * NS, 15 * NS)
+    print(f"read {read_time.size} rows, amplitudes {measured:.5f} V and {small:.5f} V")
+    assert read_time.size > 1000
+    assert read_time[-1] == pytest.approx(20 * NS, rel=0.01)
+    assert np.allclose(columns["v(rf1)"], tone(read_time, 0.3), rtol=0, atol=1e-12)
     assert measured == pytest.approx(0.3, rel=0.005)
+    assert small == pytest.approx(0.01, rel=0.005)
 
 
-GOOD_ROWS = [[0.0, 0.0, 0.1], [1e-12, 0.2, 0.1], [3e-12, 0.3, 0.1], [4e-12, 0.1, 0.1], [6e-12, 0.0, 0.1]]
-
-
-def garbled(header, rows, line=None, text=None):
-    """Waveform text, with one data row (counted from 1) replaced when asked."""
-    lines = [" ".join(header)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
-    if line is not None:
-        lines[line] = text
-    return "\n".join(lines) + "\n"
-
-
-NAMES = ["time", "v(rf1)", "v(rf2)"]
-
-
-@pytest.mark.parametrize("text, names, message", [
-    (garbled(NAMES, GOOD_ROWS, 3, "3.0e-12 0.3 abc"), ["v(rf1)"], "text where numbers belong"),
-    (garbled(NAMES, GOOD_ROWS, 3, "3.0e-12 0.3"), ["v(rf1)"], "row has 2 numbers"),
-    (garbled(NAMES, GOOD_ROWS, 3, "3.0e-12 nan 0.1"), ["v(rf1)"], "NaN"),
-    (garbled(NAMES, GOOD_ROWS, 3, "0.5e-12 0.3 0.1"), ["v(rf1)"], "time goes backwards"),
-    (garbled(["v(rf1)", "v(rf2)"], [row[1:] for row in GOOD_ROWS]), ["v(rf1)"], "not 'time'"),
-    (garbled(NAMES, GOOD_ROWS), ["v(rf3)"], r"no column for v\(rf3\)"),
-    (garbled(NAMES, GOOD_ROWS[:2]), ["v(rf1)"], "only 2 rows"),
-    ("", ["v(rf1)"], "empty"),
-], ids=["text", "missing_column", "nan", "time_backwards", "no_time", "missing_name", "few_rows", "empty"])
-def test_garbled_waveforms_are_refused(tmp_path, text, names, message):
-    path = tmp_path / "garbled.data"
-    path.write_text(text)
+@pytest.mark.parametrize("name, names, message", [
+    ("text.data", ["v(rf1)"], "text where numbers belong"),
+    ("missing_column.data", ["v(rf1)"], "row has 2 numbers"),
+    ("nan.data", ["v(rf1)"], "NaN"),
+    ("time_backwards.data", ["v(rf1)"], "time goes backwards"),
+    ("no_time.data", ["v(rf1)"], "not 'time'"),
+    ("good.data", ["v(rf3)"], r"no column for v\(rf3\)"),
+    ("few_rows.data", ["v(rf1)"], "only 2 rows"),
+    ("empty.data", ["v(rf1)"], "empty"),
+])
+def test_garbled_waveforms_are_refused(name, names, message):
     with pytest.raises(MeasurementError, match=message) as caught:
-        envelope.read_waveforms(path, names)
-    print(caught.value)
+        envelope.read_waveforms(WAVEFORMS / "garbled" / name, names)
+    print(f"{name}: {caught.value}")
 
 
-def test_repeated_time_point_keeps_the_last_row(tmp_path):
-    rows = GOOD_ROWS[:3] + [[3e-12, 0.25, 0.1]] + GOOD_ROWS[3:]
-    path = tmp_path / "breakpoint.data"
-    path.write_text(garbled(NAMES, rows))
-    time, columns = envelope.read_waveforms(path, ["v(rf1)"])
+def test_repeated_time_point_keeps_the_last_row():
+    # Row 4 repeats the time of row 3 with 0.25 V, as ngspice writes at a breakpoint
+    time, columns = envelope.read_waveforms(WAVEFORMS / "breakpoint.data", ["v(rf1)"])
     print(time, columns["v(rf1)"])
-    assert time.tolist() == [row[0] for row in GOOD_ROWS]
+    assert time.tolist() == [0.0, 1e-12, 3e-12, 4e-12, 6e-12]
     assert columns["v(rf1)"][2] == pytest.approx(0.25)
 
 
-def test_missing_waveform_file_is_refused(tmp_path):
+def test_missing_waveform_file_is_refused():
+    absent = WAVEFORMS / "absent.data"
+    assert not absent.exists()
     with pytest.raises(MeasurementError, match="not found") as caught:
-        envelope.read_waveforms(tmp_path / "absent.data", ["v(rf1)"])
+        envelope.read_waveforms(absent, ["v(rf1)"])
     print(caught.value)
