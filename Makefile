@@ -7,7 +7,7 @@ PORT ?= all
 VDD ?= 1.62
 SEQUENCER := build/logic/pt_sequencer.sp
 
-.PHONY: all build setup sim-typ sim-corners mc test logic layout model signoff clean
+.PHONY: all build setup sim-typ sim-corners mc test logic layout layout-draw model signoff clean
 
 all: build
 
@@ -45,8 +45,18 @@ logic:
 	bash logic/run_bench.sh
 	@echo "logic: the OpenROAD flow of the sequencer is not built yet (signoff/pending)" >&2; exit 2
 
-layout:
-	@echo "layout: the drawn core is not built yet (signoff/pending)" >&2; exit 2
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Drawn core: GDS from the Magic script, then Magic's extraction with the fingers merged
+layout-draw:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pt_core.tcl </dev/null
+	@test -s build/layout/pt_core.gds || { echo "layout: Magic wrote no build/layout/pt_core.gds" >&2; exit 1; }
+	signoff extract signoff/core.toml -D merged= pt_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/pt_core.spice build/layout/pt_core.spice
+
+# Drawn core with its DRC, LVS and extraction checks
+layout: layout-draw
+	signoff run signoff/core.toml --only drawn
 
 model:
 	@echo "model: the Verilog-A model is not built yet (signoff/pending)" >&2; exit 2

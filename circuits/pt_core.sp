@@ -24,11 +24,4 @@ XR2 RF2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=33
 XR3 RF3 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=33
 XR4 RF4 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=33
 
-* estimated wiring until the core is drawn
-CWA ANT VSS 80f
-CW1 RF1 VSS 40f
-CW2 RF2 VSS 40f
-CW3 RF3 VSS 40f
-CW4 RF4 VSS 40f
-
 .ends pt_core
