@@ -7,7 +7,7 @@ PORT ?= all
 VDD ?= 1.62
 SEQUENCER := build/logic/pt_sequencer.sp
 
-.PHONY: all build setup sim-typ sim-corners mc test logic layout layout-draw model signoff clean
+.PHONY: all build setup sim-typ sim-corners mc test logic layout layout-gds layout-draw model signoff clean
 
 all: build
 
@@ -47,10 +47,13 @@ logic:
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Drawn core: GDS from the Magic script, then Magic's extraction with the fingers merged
-layout-draw:
+# Drawn core: GDS from the Magic script
+layout-gds:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pt_core.tcl </dev/null
 	@test -s build/layout/pt_core.gds || { echo "layout: Magic wrote no build/layout/pt_core.gds" >&2; exit 1; }
+
+# Magic's extraction with each arm's fingers merged
+layout-draw: layout-gds
 	signoff extract signoff/core.toml -D merged= pt_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/pt_core.spice build/layout/pt_core.spice
 

@@ -1,6 +1,5 @@
 * polethrow break-before-make walk, drives stepped from the bench
 
-.include $ROOT/circuits/pt_core.sp
 .include $ROOT/circuits/pt_switch.sp
 
 .param supply={vdd}

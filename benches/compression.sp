@@ -1,6 +1,5 @@
 * polethrow gain compression
 
-.include $ROOT/circuits/pt_core.sp
 .include $ROOT/circuits/pt_switch.sp
 
 .param supply={vdd}

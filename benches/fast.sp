@@ -1,6 +1,5 @@
 * polethrow fast range walk from clock edges
 
-.include $ROOT/circuits/pt_core.sp
 .include $ROOT/circuits/pt_switch.sp
 .include $ROOT/circuits/polethrow.sp
 

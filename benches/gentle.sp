@@ -1,6 +1,5 @@
 * polethrow gentle break and make
 
-.include $ROOT/circuits/pt_core.sp
 .include $ROOT/circuits/pt_switch.sp
 
 .param supply={vdd}

@@ -1,6 +1,5 @@
 * polethrow hop sequence, twelve fast changes and a gentle one
 
-.include $ROOT/circuits/pt_core.sp
 .include $ROOT/circuits/pt_switch.sp
 .include $ROOT/circuits/polethrow.sp
 

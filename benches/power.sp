@@ -1,6 +1,5 @@
 * polethrow supply power, fast range, select toggling at 1 MHz
 
-.include $ROOT/circuits/pt_core.sp
 .include $ROOT/circuits/pt_switch.sp
 .include $ROOT/circuits/polethrow.sp
 

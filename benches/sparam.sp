@@ -1,6 +1,5 @@
 * polethrow small-signal S-parameters
 
-.include $ROOT/circuits/pt_core.sp
 .include $ROOT/circuits/pt_switch.sp
 
 .param supply={vdd}
