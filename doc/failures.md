@@ -33,3 +33,15 @@ The first gentle measurement took the initial envelope over the first 5% of a wi
 ## Gentle rise on a knife edge under mismatch (open)
 
 Between the new shunt's release and the new series gate reaching threshold, the new throw carries 11 to 13% of its final envelope through its off series arm. The 10% point of the rise therefore falls either at the shunt's release or inside the gate's climb, and in 7 of 30 mismatch samples at ff_cold it moved into the climb and the rise read 129 to 156 ns. The fix is to move the plateau well away from 10%, for example with a narrower series device, whose lower off capacitance the insertion loss margin can pay for, and to size the make leg again for the climb alone. It is listed in signoff/pending.
+
+## Core layout: stale cells in the layout script
+
+The first runs of the core's Magic script drew over the cells of the run before, because `load` reads a cell file that is already in the output folder, and Magic's DRC then reported errors at places that the script no longer drew. The script now deletes build/layout before it draws.
+
+## Core layout: shunt sources tied only through the substrate
+
+The first drawn core tied each shunt arm's source strap to its throw cell's substrate ring, and only one cell's ring reached the VSS label in metal, so LVS refused three shunt devices whose sources reached VSS only through the substrate. A VSS line on metal2 now runs along each throw cell's outer ring side and meets its mirror image, so the four rings and the label are joined in metal.
+
+## Core layout: facing drain and source stripes on ANT
+
+With the device generator's full metal1 stripes, the extraction held 59 fF from ANT to each throw, twice the 15 to 30 fF estimate, and an off arm adds this to ANT because its throw is shunted. Each stripe now carries metal1 only over the half next to its own strap (drain stripes on the lower half, source stripes on the upper half), with local interconnect along the rest, which brings the coupling to 28.9 fF an arm. S11 at ss_hot still reads -11.0 dB on the extracted core (sparam, `signoff sim`, ss_hot), short of the -12 dB stretch row.
