@@ -1,5 +1,6 @@
 * polethrow break-before-make walk, drives stepped from the bench
 
+.include $ROOT/circuits/pt_core_wells.sp
 .include $ROOT/circuits/pt_switch.sp
 
 .param supply={vdd}

@@ -1,5 +1,7 @@
 * polethrow core insertion loss
 
+.include $ROOT/circuits/pt_core_wells.sp
+
 .param supply={vdd}
 
 VDD vdd 0 {supply}
@@ -27,15 +29,7 @@ RH3 h3d gh3 50
 RH4 h4d gh4 50
 
 * well junctions, as pt_switch carries them
-XJS1 bs1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=175 pj=74
-XJS2 bs2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=175 pj=74
-XJS3 bs3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=175 pj=74
-XJS4 bs4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=175 pj=74
-XJH1 bh1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=82 pj=45
-XJH2 bh2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=82 pj=45
-XJH3 bh3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=82 pj=45
-XJH4 bh4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=82 pj=45
-XJW 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1 perim=361
+XW bs1 bs2 bs3 bs4 bh1 bh2 bh3 bh4 vdd 0 pt_core_wells
 
 * 50 ohm ports, ANT is port 1
 VP1 ant 0 dc 0 ac 1 portnum 1 z0 50

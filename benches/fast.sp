@@ -1,5 +1,6 @@
 * polethrow fast range walk from clock edges
 
+.include $ROOT/circuits/pt_core_wells.sp
 .include $ROOT/circuits/pt_switch.sp
 .include $ROOT/circuits/polethrow.sp
 

@@ -1,5 +1,6 @@
 * polethrow hop sequence, twelve fast changes and a gentle one
 
+.include $ROOT/circuits/pt_core_wells.sp
 .include $ROOT/circuits/pt_switch.sp
 .include $ROOT/circuits/polethrow.sp
 

@@ -1,5 +1,6 @@
 * polethrow supply power, fast range, select toggling at 1 MHz
 
+.include $ROOT/circuits/pt_core_wells.sp
 .include $ROOT/circuits/pt_switch.sp
 .include $ROOT/circuits/polethrow.sp
 

@@ -1,5 +1,6 @@
 * polethrow small-signal S-parameters
 
+.include $ROOT/circuits/pt_core_wells.sp
 .include $ROOT/circuits/pt_switch.sp
 
 .param supply={vdd}

@@ -2,12 +2,12 @@
 
 .subckt pt_arm_shunt THROW DRIVE BODY VSS
 
-* shunt device, 20 fingers of 6 um in deep n-well
-* 120 um gives 15 to 20 ohm for isolation while adding little throw capacitance
-XM1 THROW GATE VSS BODY sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=20
-+ ad=17.4 as=19.14 pd=125.8 ps=138.38
+* shunt device, 14 fingers of 6 um in deep n-well
+* 84 um (about 25 ohm) keeps isolation above 30 dB at ss_hot with little throw capacitance
+XM1 THROW GATE VSS BODY sky130_fd_pr__nfet_01v8 L=0.15 W=84 nf=14
++ ad=12.18 as=13.92 pd=88.06 ps=100.64
 
-* gate resistor, 15 kohm, Rg Cg near 2.5 ns
+* gate resistor, 15 kohm, Rg Cg near 1.8 ns
 XRG DRIVE GATE VSS sky130_fd_pr__res_high_po W=0.35 L=16
 
 * body resistor, 52 kohm

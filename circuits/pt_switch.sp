@@ -21,23 +21,8 @@ XDH4 SH4 GH4 VBNF VBPF VDD VSS pt_driver_shunt
 XC ANT RF1 RF2 RF3 RF4 GS1 GS2 GS3 GS4 GH1 GH2 GH3 GH4
 + BS1 BS2 BS3 BS4 BH1 BH2 BH3 BH4 VDD VSS pt_core
 
-* well junctions of the core, p-well to deep n-well on each body and deep n-well to substrate
-* Sized from the drawn wells, less what the extraction already holds. Magic extracts a linear
-* 130 aF/um2 of p-well to deep n-well (34.4 fF on a series body, 16.7 fF on a shunt body), so each
-* card's area is cut by that share and card plus extraction gives the junction's own capacitance.
-* series p-well 27.25 x 9.68 um, 264 um2, perimeter 74 um; area less 34.4 fF / 0.389 fF/um2
-XJS1 BS1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=175 pj=74
-XJS2 BS2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=175 pj=74
-XJS3 BS3 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=175 pj=74
-XJS4 BS4 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=175 pj=74
-* shunt p-well 12.85 x 9.68 um, 124 um2, perimeter 45 um; area less 16.7 fF / 0.389 fF/um2
-XJH1 BH1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=82 pj=45
-XJH2 BH2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=82 pj=45
-XJH3 BH3 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=82 pj=45
-XJH4 BH4 VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=82 pj=45
-* deep n-wells 2076 um2, perimeter 542 um, about 605 fF; the extraction holds 310 fF from VDD
-* to VSS, more than the area share, so the card keeps only the rest as sidewall
-XJW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1 perim=361
+* well junctions of the core
+XW BS1 BS2 BS3 BS4 BH1 BH2 BH3 BH4 VDD VSS pt_core_wells
 
 * estimated wiring, drivers to arms and bias lines
 CGS1 GS1 VSS 20f

@@ -1,8 +1,8 @@
 # polethrow switch core layout
 
 # finger counts and sizes
-set series_fingers 50
-set shunt_fingers 20
+set series_fingers 36
+set shunt_fingers 14
 set finger_width 6
 set series_gate_length 6.5
 set shunt_gate_length 16
