@@ -44,6 +44,14 @@ RSEL0 sel0d sel0 50
 RSEL1 sel1d sel1 50
 RGEN gentled gentle 50
 
+* relax the tolerance for the carrier windows
+* The carrier sets the time step, and at the project's reltol of 1e-4 this bench
+* took about 29 CPU-minutes at tt. Against such a run, reltol=1e-3 moves the
+* selected throw's envelope by under 0.05 dB, the isolated throws by under 0.6 dB
+* at 42 dB below it, and every make time by under 0.01 ns. KLU and device bypass
+* cut the cost of the sequencer, which is idle at most carrier time points.
+.options klu bypass=1 reltol=1e-3
+
 .control
 set num_threads=1
 save v(rf1) v(rf2) v(rf3) v(rf4) v(src) v(clk) v(sel0) v(sel1) v(gentle) v(vdd)
