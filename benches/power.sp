@@ -33,6 +33,10 @@ RSEL0 sel0d sel0 50
 RSEL1 sel1d sel1 50
 RGEN gentled gentle 50
 
+* use KLU and device bypass
+* Most of the load is the sequencer, which is idle between clock edges.
+.options klu bypass=1
+
 .control
 set num_threads=1
 save v(vdd) i(vdd)
