@@ -36,6 +36,10 @@ RSEL0 sel0d sel0 50
 RSEL1 sel1d sel1 50
 RGEN gentled gentle 50
 
+* use KLU and device bypass
+* Most of the load is the sequencer, which is idle at most time points.
+.options klu bypass=1
+
 .control
 set num_threads=1
 save v(rf1) v(rf2) v(rf3) v(rf4) v(src) v(clk) v(sel0) v(sel1) v(gentle) v(vdd)
