@@ -1,6 +1,6 @@
 * polethrow bias
 
-.subckt pt_bias IREF FAST FASTP FASTB VBNF VBPF VBNG VBPG VDD VSS
+.subckt pt_bias IREF FAST FASTP FASTB VBNF VBPF VBNG VBPG VPRE VDD VSS
 
 * reference diode, IREF of 10 uA sets VBNG
 * long channel so the 2 uA gentle legs match in moderate inversion
@@ -36,6 +36,35 @@ XNF VBNF VBNF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1
 * holds the roots while the driver legs switch and kick them through their gate capacitance
 XCNF VBNF VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCPF VDD VBPF sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+
+* gentle pre-charge level, one stack shared by the four series drivers
+* Only one series driver makes at a time, so one replica serves all four and its mismatch is
+* a single offset for every throw. VPRE sits one follower drop above the gate voltage at which
+* the 300 um arm starts to conduct, less the drop on XRPL.
+
+* 1.1 uA from the gentle PMOS root, 0.09 uA/um in the 12 um replica
+XPPR PTOP VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.2
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* about 55 kohm, a fixed 60 mV drop that puts the level below the 10% point at every corner
+* The replica's offset and the follower's cancel in their temperature slope, not in their sum.
+XRPL PTOP VPRE VSS sky130_fd_pr__res_high_po W=0.35 L=40
+
+* level device, the same fingers and current density as each driver's follower
+* L of 0.5 um keeps drain-induced barrier lowering from moving the copy with VDD.
+XNLV VPRE PTOP PREP VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* cascode of the replica, holds the replica's drain near 40 mV as the arm's channel is held
+XNRC PREP PREP PRED VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* replica, two of the arm's 6 um fingers at L = 0.15 um for a threshold sigma near 4 mV
+XNRP PRED PREP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* 1 pF MIM holds VPRE while a follower's gate is switched onto it
+XCPR VPRE VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * range select buffers
 * FASTP and FASTB drive the leg switches of four series drivers

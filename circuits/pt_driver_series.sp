@@ -1,6 +1,6 @@
 * polethrow series arm driver
 
-.subckt pt_driver_series IN OUT FASTP FASTB VBNF VBPF VBNG VBPG VDD VSS
+.subckt pt_driver_series IN OUT FASTP FASTB VBNF VBPF VBNG VBPG VPRE VDD VSS
 
 * input inverter, a light load for the sequencer flop
 XINN INB IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1
@@ -16,23 +16,51 @@ XSWN OUT INB BOT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2
 
 * fast legs, 100 times the 4 uA roots, gated by the range
 * 400 uA is above 2 VDD / Rg of the series arm
+* XPFS is at L = 0.25 um because at L = 0.15 um it leaks 1 uA into a gentle make at ff_hot,
+* more than the make leg itself. At 42 um it passes the fast leg as the old 24 um device did.
 XPF PFAST VBPF VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=10
 + ad=14.5 as=17.4 pd=103 ps=123.6
-XPFS TOP FASTB PFAST VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=4
-+ ad=3.48 as=5.22 pd=25.16 ps=37.74
+XPFS TOP FASTB PFAST VDD sky130_fd_pr__pfet_01v8 L=0.25 W=42 nf=7
++ ad=6.96 as=6.96 pd=50.32 ps=50.32
 XNF NFAST VBNF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=10
 + ad=14.5 as=17.4 pd=103 ps=123.6
 XNFS BOT FASTP NFAST VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * gentle legs, always on
-* the make leg carries 0.6 uA, so the gate crosses threshold slowly and the envelope rises over a few hundred ns
+* the make leg carries 0.33 uA, so the gate crosses the arm's conduction window in 200 ns or more
 * the break leg carries 3 uA, so the old gate is off well inside the 128-cycle dwell
-* W L of 2.4 um2 and 1.2 um2 keep their mismatch near 5 percent in moderate inversion
-XPG TOP VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.2
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
+* W L of 1.3 um2 and 1.2 um2 keep their mismatch near 6 percent in moderate inversion
+XPG1 TOP VBPG PGM VDD sky130_fd_pr__pfet_01v8 L=2 W=1.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPG2 PGM VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNG BOT VBNG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.2
 + ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* pre-charge enable, low only while IN is high in the gentle range
+* minimum devices, a light load on IN and FASTB
+XEN1 ENB IN EMID VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEN2 EMID FASTB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEP1 ENB IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEP2 ENB FASTB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* follower gate, switched onto VPRE for a gentle make and held at VSS otherwise
+* The gate rather than the drain is switched, so the follower's channel charge returns to
+* VPRE as the output rises instead of kicking VPRE up, and an idle follower is fully off.
+XFPS FOLG ENB VPRE VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFNS FOLG ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pre-charge follower, the level device's fingers, brings OUT to just below the arm's conduction
+* and hands over to the make leg as its current falls below 0.33 uA
+XFOL VDD FOLG OUT VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * hold capacitor, 0.2 pF MIM
 * 2 pi f Rg C near 19 so a starved leg still holds the gate against RF through Rg

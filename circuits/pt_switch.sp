@@ -3,13 +3,13 @@
 .subckt pt_switch ANT RF1 RF2 RF3 RF4 SER1 SER2 SER3 SER4 SH1 SH2 SH3 SH4 FAST IREF VDD VSS
 
 * bias
-XB IREF FAST FASTP FASTB VBNF VBPF VBNG VBPG VDD VSS pt_bias
+XB IREF FAST FASTP FASTB VBNF VBPF VBNG VBPG VPRE VDD VSS pt_bias
 
 * series drivers
-XDS1 SER1 GS1 FASTP FASTB VBNF VBPF VBNG VBPG VDD VSS pt_driver_series
-XDS2 SER2 GS2 FASTP FASTB VBNF VBPF VBNG VBPG VDD VSS pt_driver_series
-XDS3 SER3 GS3 FASTP FASTB VBNF VBPF VBNG VBPG VDD VSS pt_driver_series
-XDS4 SER4 GS4 FASTP FASTB VBNF VBPF VBNG VBPG VDD VSS pt_driver_series
+XDS1 SER1 GS1 FASTP FASTB VBNF VBPF VBNG VBPG VPRE VDD VSS pt_driver_series
+XDS2 SER2 GS2 FASTP FASTB VBNF VBPF VBNG VBPG VPRE VDD VSS pt_driver_series
+XDS3 SER3 GS3 FASTP FASTB VBNF VBPF VBNG VBPG VPRE VDD VSS pt_driver_series
+XDS4 SER4 GS4 FASTP FASTB VBNF VBPF VBNG VBPG VPRE VDD VSS pt_driver_series
 
 * shunt drivers
 XDH1 SH1 GH1 VBNF VBPF VDD VSS pt_driver_shunt
@@ -46,5 +46,6 @@ CFP FASTP VSS 30f
 CFB FASTB VSS 30f
 CBN VBNG VSS 30f
 CBP VBPG VSS 30f
+CPR VPRE VSS 30f
 
 .ends pt_switch
