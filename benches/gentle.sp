@@ -49,13 +49,14 @@ RL2 rf2 0 50
 RL3 rf3 0 50
 RL4 rf4 0 50
 
-.tran 10p {stop}
+* steps of at most 25 ps, 16 a carrier period, move the rise and climb by under 1 ns against 10 ps
+.tran 10p {stop} 0 25p
 
 .control
-save v(s1) v(s2) v(rf2) v(xdut.gs1)
+save v(s1) v(s2) v(rf1) v(rf2) v(xdut.gs1) v(xdut.gs2)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata gentle.txt v(s1) v(s2) v(rf2) v(xdut.gs1)
+wrdata gentle.txt v(s1) v(s2) v(rf1) v(rf2) v(xdut.gs1) v(xdut.gs2)
 .endc
 .end

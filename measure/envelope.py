@@ -169,6 +169,46 @@ def fall_time(time, envelope, start, stop, low=0.1, high=0.9):
     return _transition_time(time, envelope, start, stop, low, high, "fall")
 
 
+def climb(time, envelope, release, stop, settle=10e-9, low=0.1, high=0.9):
+    """Climb of an envelope from its leak plateau to its final level.
+
+    The plateau is the envelope from settle after release (the moment the
+    throw's shunt lets go) until the envelope first passes low of the way
+    from there to the final level. Its level is the median over that
+    stretch, and the final level is the mean over the last 5% of
+    [release, stop]. Returns the time from low to high of the way from the
+    plateau level to the final level, the plateau level and the final level.
+    """
+    if not 0 < low < high < 1:
+        raise MeasurementError(f"fractions must satisfy 0 < low < high < 1, not {low!r} and {high!r}")
+    if not settle >= 0:
+        raise MeasurementError(f"settle must not be negative, not {settle!r}")
+    _, final = _end_levels(time, envelope, release, stop)
+    time, envelope = _check_trace(time, envelope)
+    begin = release + settle
+    if not begin < stop:
+        raise MeasurementError(f"plateau start {begin:g} s is not before the window end {stop:g} s")
+
+    # Take a first plateau level where the shunt has let go
+    first_level = float(np.interp(begin, time, envelope))
+    if not final > first_level:
+        raise MeasurementError(f"envelope does not climb from {first_level:g} after {begin:g} s")
+    leave = crossing(time, envelope, first_level + low * (final - first_level), "rise", after=begin)
+
+    # Settle the plateau level as the median up to where the envelope leaves it
+    stretch = envelope[(time >= begin) & (time <= leave)]
+    plateau = float(np.median(stretch)) if stretch.size else first_level
+    if not final > plateau:
+        raise MeasurementError(f"final level {final:g} is not above the plateau {plateau:g}")
+
+    # Time the climb between the two fractions
+    first = crossing(time, envelope, plateau + low * (final - plateau), "rise", after=begin)
+    second = crossing(time, envelope, plateau + high * (final - plateau), "rise", after=first)
+    if second > stop:
+        raise MeasurementError(f"envelope does not finish its climb before {stop:g} s")
+    return second - first, plateau, final
+
+
 def gap(time, old_envelope, new_envelope, start, stop, level=0.1):
     """Break-before-make gap between the old throw falling and the new throw rising.
 
