@@ -6,8 +6,10 @@ RANGE ?= fast
 PORT ?= all
 VDD ?= 1.62
 SEQUENCER := build/logic/pt_sequencer.sp
+GENTLE_MC_CORNERS := ff_cold ss_hot
+JOBS ?= 4
 
-.PHONY: all build setup sim-typ sim-corners mc test logic layout model signoff clean
+.PHONY: all build setup sim-typ sim-corners mc gentle-mc test logic layout model signoff clean
 
 all: build
 
@@ -36,6 +38,14 @@ mc: setup build
 	@case "$(VDD)" in 1.62) ;; \
 	  *) echo "mc: the mismatch rows run at the slow corners, whose supply is 1.62 V; VDD=$(VDD) is not one of them" >&2; exit 2 ;; esac
 	signoff sim $(CONFIG) sparam bbm --corner ss_cold,ss_hot --samples 30
+
+# 30-sample gentle runs at the corners that bound the climb, outside CI
+gentle-mc: setup build
+	@status=0; for corner in $(GENTLE_MC_CORNERS); do \
+	  echo "gentle-mc: 30 samples at $$corner"; \
+	  signoff sim $(CONFIG) gentle --corner $$corner --samples 30 -j $(JOBS) \
+	    --out build/signoff/gentle_mc_$$corner || status=1; \
+	done; exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -v tests
