@@ -42,11 +42,11 @@ XCPF VDD VBPF sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * a single offset for every throw. VPRE sits one follower drop above the gate voltage at which
 * the 300 um arm starts to conduct, less the drop on XRPL.
 
-* 1.1 uA from the gentle PMOS root, 0.09 uA/um in the 12 um replica
+* 1.0 uA from the gentle PMOS root, 0.08 to 0.1 uA/um in the 12 um replica over the corners
 XPPR PTOP VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.2
 + ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* about 55 kohm, a fixed 60 mV drop that puts the level below the 10% point at every corner
+* about 37 kohm, a fixed 40 mV drop that puts the level below the 10% point at every corner
 * The replica's offset and the follower's cancel in their temperature slope, not in their sum.
 XRPL PTOP VPRE VSS sky130_fd_pr__res_high_po W=0.35 L=40
 

@@ -28,13 +28,14 @@ XNFS BOT FASTP NFAST VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * gentle legs, always on
-* the make leg carries 0.33 uA, so the gate crosses the arm's conduction window in 200 ns or more
+* the make leg carries 0.48 to 0.57 uA, so the gate takes 250 ns or more through the conduction window
 * the break leg carries 3 uA, so the old gate is off well inside the 128-cycle dwell
-* W L of 1.3 um2 and 1.2 um2 keep their mismatch near 6 percent in moderate inversion
+* The make leg is a stacked pair at the root's L of 2 um, because a single narrow leg carries
+* far more than its W/L share of the 4 uA root (1.2 um gave 1.0 uA, not 0.6 uA).
 XPG1 TOP VBPG PGM VDD sky130_fd_pr__pfet_01v8 L=2 W=1.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPG2 PGM VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNG BOT VBNG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.2
 + ad=0.348 as=0.348 pd=2.98 ps=2.98
 
@@ -58,7 +59,7 @@ XFNS FOLG ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pre-charge follower, the level device's fingers, brings OUT to just below the arm's conduction
-* and hands over to the make leg as its current falls below 0.33 uA
+* and hands over to the make leg as its current falls below the make leg's
 XFOL VDD FOLG OUT VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
 
