@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand from the kit's model files and Liberty, without simulation. A second reading of the plan against the specification added cases R2-1 to R2-3, also without simulation. The table keeps each failing case, the fix that the design now carries, and the run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand from the kit's model files and Liberty, without simulation. A second reading of the plan against the specification added cases R2-1 to R2-3, also without simulation. A review of the first landing's netlists and waveforms added the R3 cases, of which those on the gentle range are listed. The table keeps each failing case, the fix that the design now carries, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,23 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - low
      - routed counts only the twelve fast changes and the gentle one. The fast change after the gentle one is judged by its own make time.
      - hops (function_typical, make_after_gentle)
+   * - R3-1
+     - Gentle make at every corner. The new throw sits on a leak plateau of 11 to 13% of its final envelope until its series gate reaches threshold, so most of the rise is dead time and the row passes only while the plateau stays above 10%.
+     - high
+     - The series gate is pre-charged through a follower to just below a replica of the arm's conduction point, and the make leg carries it through the window. The climb from the plateau is printed and held at 150 ns or more.
+     - gentle bench (climb_gentle, project row), 30-sample gentle runs at ff_cold and ss_hot outside CI (doc/gentle_dwell.md)
+   * - R3-6
+     - The gentle break falls in about 70 ns at tt, so the gentle range is gentle on one edge only.
+     - low
+     - The old throw's envelope fall is printed. A slow break is later work.
+     - gentle bench (old_fall_ns)
+   * - R3-7
+     - The pre-charge removes the dead time but not the climb, so the make current must come down with it.
+     - high
+     - The make leg is a stacked pair of 1.5 um devices at L = 2 um, 0.48 to 0.57 uA.
+     - gentle bench at every corner, 30-sample gentle runs
+   * - R3-8
+     - A small replica copied by one device lands high under mismatch, and a replica node cannot supply the charge of a make quickly.
+     - medium
+     - Replica of two of the arm's 6 um fingers at L = 0.15 um with a cascode, at 0.08 to 0.1 uA/um, and a follower in each driver whose gate is switched onto the level only for a gentle make.
+     - 30-sample gentle runs (precharge_mv)

@@ -77,6 +77,7 @@ make test
 | `make sim-typ` | sparam at tt, `RANGE=fast` or `gentle`, `PORT=1` to `4` or `all` |
 | `make sim-corners` | sparam and the switching benches (bbm, fast, gentle, compression) at every corner |
 | `make mc VDD=1.62` | the two 30-sample mismatch rows (sparam and bbm) at ss_cold and ss_hot |
+| `make gentle-mc` | 30-sample gentle runs at ff_cold and ss_hot, the corners that bound the climb and the rise, outside CI (`JOBS=4` cores) |
 | `make test` | pytest on the measurement code, then the sequencer bench in Icarus |
 | `make logic` | the sequencer bench; the OpenROAD flow is not built yet |
 | `make layout`, `make model` | not built yet, both stop with a message |

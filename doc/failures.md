@@ -30,6 +30,22 @@ The first 0.6 uA make leg (L = 2 um) mirrored a PMOS root of L = 1 um, so its ra
 
 The first gentle measurement took the initial envelope over the first 5% of a window that began 10 ns before the make, which already held the 15 to 20% leak level that the throw shows as soon as its shunt lets go. The 10% point then fell inside the gate's climb and the rise read 236 ns where it is 467 ns. The window now starts 200 ns before the make, while the throw is still shunted, so the 10% point is the shunt's release, as the gentle range intends.
 
-## Gentle rise on a knife edge under mismatch (open)
+## Fast leg switch leaking into the gentle make
 
-Between the new shunt's release and the new series gate reaching threshold, the new throw carries 11 to 13% of its final envelope through its off series arm. The 10% point of the rise therefore falls either at the shunt's release or inside the gate's climb, and in 7 of 30 mismatch samples at ff_cold it moved into the climb and the rise read 129 to 156 ns. The fix is to move the plateau well away from 10%, for example with a narrower series device, whose lower off capacitance the insertion loss margin can pay for, and to size the make leg again for the climb alone. It is listed in signoff/pending.
+The PMOS switch of the series driver's fast leg (L = 0.15 um, W = 24 um) is held off by FASTB in the gentle range, but at ff_hot it still passed 1.0 uA into the make, twice the gentle make leg. The ff_hot climb was therefore set by leakage, which is why it was the shortest of the first landing (114 ns). The switch is now 42 um at L = 0.25 um, which leaks 0.2 nA at ff_hot in a DC run of the device and passes the fast leg as before.
+
+## Narrow make leg carrying twice its ratio
+
+The gentle make leg of W = 1.2 um at L = 2 um was sized as 0.15 of its 8 um root, 0.6 uA, but carries 1.0 uA, because narrow PMOS devices of this kit conduct far more than their W/L share. A single leg of 0.65 um, sized for 0.33 uA, still carries 0.73 uA. The make leg is now a stacked pair of 1.5 um devices at L = 2 um, which carries 0.48 to 0.57 uA over the corners in the driver.
+
+## Replica at its saturated drain sitting too low
+
+A diode-connected replica of two 6 um fingers at 0.09 uA/um settled 55 to 103 mV below the 10% point of the climb, and 48 mV apart between the corners, in DC runs of the schematic devices at the five corners against the arm's conductance at that point, because its 0.5 V drain lowers its threshold while the arm conducts with almost no voltage across it. A cascode of the same fingers now holds the replica's drain near 40 mV, which brings the replica to 14 to 47 mV below the 10% point.
+
+## Pre-charge copy moving with VDD
+
+A follower of L = 0.15 um with its drain at VDD copies the level with a drain-induced offset of its own, so the pre-charge moved by 22 to 32 mV between the corners, mostly with the supply. The level device and the follower are now L = 0.5 um, and a fixed drop of about 40 mV on a res_high_po sets the level below the 10% point. Where the follower's current falls to the make leg's, the drive then sits 28 to 49 mV below the 10% point over the corners, in transient runs of the schematic bias, drivers and core without the carrier.
+
+## Gentle rise on a knife edge under mismatch
+
+Between the new shunt's release and the new series gate reaching threshold, the new throw carried 11 to 13% of its final envelope through its off series arm. The 10% point of the rise therefore fell either at the shunt's release or inside the gate's climb, and in 7 of 30 mismatch samples at ff_cold it moved into the climb and the rise read 129 to 156 ns. The gentle make now pre-charges the series gate to just below the arm's conduction point and the make leg carries it slowly through the window, so the climb itself takes at least 249 ns at every corner and the rise reads at least the climb wherever the plateau sits. The climb is held at 150 ns or more by the project row climb_gentle, and the 30-sample runs at ff_cold and ss_hot are in doc/gentle_dwell.md.
