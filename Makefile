@@ -6,8 +6,11 @@ RANGE ?= fast
 PORT ?= all
 VDD ?= 1.62
 SEQUENCER := build/logic/pt_sequencer.sp
+CORE := build/layout/pt_core.spice
+GENTLE_MC_CORNERS := ff_cold ss_hot
+JOBS ?= 4
 
-.PHONY: all build setup sim-typ sim-corners mc test logic layout layout-gds layout-draw model signoff clean
+.PHONY: all build setup sim-typ sim-corners mc gentle-mc crossings test logic layout layout-gds layout-draw model signoff clean
 
 all: build
 
@@ -15,8 +18,8 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Sequencer netlist of kit cells
-build: $(SEQUENCER)
+# Sequencer netlist of kit cells and the extracted core
+build: $(SEQUENCER) $(CORE)
 
 $(SEQUENCER): logic/pt_sequencer.sv logic/pt_clock_gate.sv logic/synth.tcl logic/spice_netlist.py
 	bash logic/build.sh
@@ -37,6 +40,19 @@ mc: setup build
 	  *) echo "mc: the mismatch rows run at the slow corners, whose supply is 1.62 V; VDD=$(VDD) is not one of them" >&2; exit 2 ;; esac
 	signoff sim $(CONFIG) sparam bbm --corner ss_cold,ss_hot --samples 30
 
+# 30-sample gentle runs at the corners that bound the climb, outside CI
+gentle-mc: setup build
+	@status=0; for corner in $(GENTLE_MC_CORNERS); do \
+	  echo "gentle-mc: 30 samples at $$corner"; \
+	  signoff sim $(CONFIG) gentle --corner $$corner --samples 30 -j $(JOBS) \
+	    --out build/signoff/gentle_mc_$$corner || status=1; \
+	done; exit $$status
+
+# Shortest benches at the crossings of process against the passives, outside CI
+crossings: setup build
+	signoff sim benches/crossings.toml sparam bbm gentle compression --samples 0 -j $(JOBS) \
+	  --corner ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot --out build/signoff/crossings
+
 test: setup
 	$(PYTHON) -m pytest -v tests
 	bash logic/run_bench.sh
@@ -46,6 +62,9 @@ logic:
 	@echo "logic: the OpenROAD flow of the sequencer is not built yet (signoff/pending)" >&2; exit 2
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+$(CORE): layout/pt_core.tcl layout/merge_fingers.py circuits/pt_core.sp circuits/pt_arm_series.sp circuits/pt_arm_shunt.sp
+	$(MAKE) layout-draw
 
 # Drawn core: GDS from the Magic script
 layout-gds:
