@@ -144,6 +144,19 @@ def garbled(header, rows, line=None, text=None):
     return "\n".join(lines) + "\n"
 
 
+def envelope_text(breakpoints_ns, levels, garble_ns=None):
+    """An envelope on a 1 ns grid to 1.2 us, straight between its breakpoints."""
+    time = np.arange(1201) * NS
+    level = np.interp(time, np.array(breakpoints_ns) * NS, levels)
+    lines = [" time             env             "]
+    for point, value in zip(time, level):
+        if garble_ns is not None and round(point / NS) == garble_ns:
+            lines.append(f"{point:.9e}  0.0x5")
+        else:
+            lines.append(f"  {point:.9e}   {value:.9e}")
+    return "\n".join(lines) + "\n"
+
+
 def cases():
     """Every case file, by its path under tests/cases."""
     files = {}
@@ -178,6 +191,14 @@ def cases():
     # Write the garbled touchstone files
     for name, text in GARBLED_TOUCHSTONE.items():
         files[f"touchstone/garbled/{name}"] = text
+
+    # Write the gentle envelopes: shunt release at 100 ns, climb from 180 to 580 ns, old throw fall from 300 to 400 ns
+    climb = ([0, 100, 103, 180, 580, 1200], [0.0005, 0.0005, 0.011, 0.011, 0.093, 0.093])
+    files["gentle_climb.data"] = envelope_text(*climb)
+    files["gentle_climb_garbled.data"] = envelope_text(*climb, garble_ns=399)
+    files["gentle_climb_low_plateau.data"] = envelope_text(
+        [0, 99, 100, 180, 580, 1200], [0.0005, 0.0005, 0.0056, 0.0056, 0.093, 0.093])
+    files["gentle_old_fall.data"] = envelope_text([0, 300, 400, 1200], [0.09, 0.09, 0.011, 0.011])
 
     # Write the waveforms
     time = jittered_time(20 * NS)
