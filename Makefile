@@ -48,10 +48,10 @@ gentle-mc: setup build
 	    --out build/signoff/gentle_mc_$$corner || status=1; \
 	done; exit $$status
 
-# Shortest benches at the crossings of process against the passives, outside CI
+# Shortest benches at the crossings outside the locked corners, outside CI
 crossings: setup build
 	signoff sim benches/crossings.toml sparam bbm gentle compression --samples 0 -j $(JOBS) \
-	  --corner ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot --out build/signoff/crossings
+	  --corner ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_cold,ff_rc_high_hot,ff_low_supply_hot,ss_high_supply_cold --out build/signoff/crossings
 
 test: setup
 	$(PYTHON) -m pytest -v tests

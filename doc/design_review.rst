@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand from the kit's model files and Liberty, without simulation. A second reading of the plan against the specification added cases R2-1 to R2-3, also without simulation. A review of the first landing's netlists and waveforms added the R3 cases, of which those on the gentle range are listed. The table keeps each failing case, the fix that the design now carries, and the run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand from the kit's model files and Liberty, without simulation. A second reading of the plan against the specification added cases R2-1 to R2-3, also without simulation. A review of the first landing's netlists and waveforms, and a reading of the amended plan without simulation, added cases R3-1 to R3-12. The table keeps each failing case, the fix that the design now carries, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R2-2
      - No bench uses the extracted core, so the rows can pass on the schematic while coupling between ANT and throw wiring costs about 1 dB of isolation.
      - medium
-     - Every bench that contains pt_core must load its extracted netlist with the well diodes once the core is drawn, and fail if that netlist is missing.
-     - not built yet: the drawn core and its configuration are in signoff/pending
+     - Every bench that contains pt_core loads its extracted netlist with the well junction cards in pt_core_wells, and fails if that netlist is missing.
+     - every bench that holds pt_core (its layout and extracted keys in signoff/polethrow.toml); core_insertion_loss in signoff/core.toml
    * - R2-3
      - hops makes 14 changes against a row of at least 13, so one failed change could pass.
      - low
@@ -77,6 +77,26 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - The series gate is pre-charged through a follower to just below a replica of the arm's conduction point, and the make leg carries it through the window. The climb from the plateau is printed and held at 150 ns or more.
      - gentle bench (climb_gentle, project row), 30-sample gentle runs at ff_cold and ss_hot outside CI (doc/gentle_dwell.md)
+   * - R3-2
+     - S11 at ss_hot read -11.2 dB on the schematic against the -12 dB stretch row.
+     - medium
+     - Traded in the order of R3-10 on the extracted core (doc/return_loss.md). The series arm is now 216 um and the shunt 84 um.
+     - sparam on the extracted core at every corner (return_loss, stretch)
+   * - R3-3
+     - hops cost 29 CPU-minutes at tt and alone set CI's wall time.
+     - medium
+     - hops solves with KLU, bypasses idle devices and relaxes reltol to 1e-3, which moved its make time by 0.003 ns. fast, power and compression use KLU with bypass at the project's reltol.
+     - README CPU table, CI wall time
+   * - R3-4
+     - The sparam grid stepped 0.1 GHz from 0.1 GHz, so 2.45 GHz was interpolated.
+     - low
+     - The grid steps 50 MHz, so 2.45 GHz is a point of it.
+     - sparam
+   * - R3-5
+     - requirements.txt pinned nothing, so a fresh machine could get other figures.
+     - low
+     - The packages that the measurements import are pinned to the versions that CI ran.
+     - clean-clone CI
    * - R3-6
      - The gentle break falls in about 70 ns at tt, so the gentle range is gentle on one edge only.
      - low
@@ -92,3 +112,23 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - Replica of two of the arm's 6 um fingers at L = 0.15 um with a cascode, at 0.08 to 0.1 uA/um, and a follower in each driver whose gate is switched onto the level only for a gentle make.
      - 30-sample gentle runs (precharge_mv)
+   * - R3-9
+     - Junction cards in pt_core's schematic fail LVS, and a full p-well card beside Magic's extracted p-well capacitance counts the body's AC path twice.
+     - medium
+     - The eight bodies are pins of pt_core. The cards sit in pt_core_wells, instantiated by pt_switch and the core bench, with each p-well card's area less the 130 aF/um2 that Magic extracts.
+     - core LVS (make layout), every bench on the extracted core
+   * - R3-10
+     - Facing drain and source stripes add ANT-to-throw coupling that the device card does not model.
+     - low
+     - Each stripe carries metal1 only beside its own strap (28.9 fF an arm, from 59 fF), then a narrower shunt and a narrower series arm, which lowered the loss too.
+     - sparam on the extracted core (doc/return_loss.md)
+   * - R3-11
+     - Magic writes each gate stripe as a device, about four times the CPU of every bench that holds the core.
+     - medium
+     - The benches simulate the project's own netlist (the extracted key), Magic's extraction with each arm's fingers merged into one nf instance and every capacitance kept. Faults aim only at sparam, the logic bench and the core's configuration.
+     - make layout (200 fingers into 8 devices), CI wall time
+   * - R3-12
+     - The measurement tests wrote their touchstone and waveform inputs inline into temporary folders.
+     - low
+     - The inputs are files in tests/cases/, written by tests/cases/make_cases.py, and a test checks that they equal what it writes.
+     - make test

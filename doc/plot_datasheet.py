@@ -17,10 +17,14 @@ from measure import envelope, sparams  # noqa: E402
 CARRIER_HZ = 2.45e9
 
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+SOURCE = "extracted core, drivers and bias as schematic"
+
+
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sparam", required=True, help="run folder of the sparam bench at tt")
-    parser.add_argument("--walk", required=True, help="run folder of the fast bench at tt")
+    parser.add_argument("--runs", required=True,
+                        help="spec folder of a signoff run, holding sparam/tt, fast/tt and gentle/CORNER")
     parser.add_argument("--output", default="doc")
     return parser.parse_args()
 
@@ -29,16 +33,15 @@ def plot_sparameters(folder, output):
     network = sparams.load(Path(folder) / "sel1.s5p")
     frequency = network.f / 1e9
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    axis.plot(frequency, -network.s_db[:, 1, 0], label="insertion loss, ANT to RF1")
-    axis.plot(frequency, -network.s_db[:, 2, 1], label="isolation, RF1 to RF2")
-    axis.plot(frequency, -network.s_db[:, 0, 0], label="return loss at ANT")
+    axis.plot(frequency, network.s_db[:, 1, 0], label="S21, ANT to RF1")
+    axis.plot(frequency, network.s_db[:, 2, 1], label="S32, RF1 to RF2")
+    axis.plot(frequency, network.s_db[:, 0, 0], label="S11 at ANT")
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_yscale("log")
     axis.axvline(2.45, color="grey", linewidth=0.5)
-    axis.grid(True, which="both", linewidth=0.3)
+    axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("Small signal, RF1 selected, tt, schematic (sparam bench)", fontsize=9)
+    axis.set_title(f"Small signal, RF1 selected, tt, {SOURCE} (sparam)", fontsize=8)
     figure.tight_layout()
     path = Path(output) / "sparameters_tt.png"
     figure.savefig(path, dpi=80)
@@ -55,7 +58,7 @@ def plot_walk(folder, output):
     axes[0].set_ylabel("envelope (mV)")
     axes[0].legend(fontsize=8, ncol=4)
     axes[0].grid(True, linewidth=0.3)
-    axes[0].set_title("Fast range walk from CLK edges, tt, schematic (fast bench)", fontsize=9)
+    axes[0].set_title(f"Fast range walk from CLK edges, tt, {SOURCE} (fast)", fontsize=8)
     axes[1].plot(time * 1e9, columns["v(clk)"])
     axes[1].set_ylabel("CLK (V)")
     axes[1].set_xlabel("time (ns)")
@@ -66,10 +69,34 @@ def plot_walk(folder, output):
     print(f"plot: wrote {path}")
 
 
+def plot_gentle(folder, output):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        time, columns = envelope.read_waveforms(Path(folder) / corner / "gentle.txt", ["v(s2)", "v(rf2)"])
+
+        # Align each corner on its make
+        half = 0.5 * (columns["v(s2)"].max() + columns["v(s2)"].min())
+        make = envelope.crossing(time, columns["v(s2)"], half, "rise")
+        centres, amplitude = envelope.envelope(time, columns["v(rf2)"], CARRIER_HZ)
+        window = (centres > make - 100e-9) & (centres < make + 900e-9)
+        axis.plot((centres[window] - make) * 1e9, amplitude[window] * 1e3, label=corner)
+    axis.set_xlabel("time from the make (ns)")
+    axis.set_ylabel("RF2 envelope (mV)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"Gentle make at every corner, {SOURCE} (gentle)", fontsize=8)
+    figure.tight_layout()
+    path = Path(output) / "gentle_make.png"
+    figure.savefig(path, dpi=80)
+    print(f"plot: wrote {path}")
+
+
 def main():
     options = arguments()
-    plot_sparameters(options.sparam, options.output)
-    plot_walk(options.walk, options.output)
+    runs = Path(options.runs)
+    plot_sparameters(runs / "sparam" / "tt", options.output)
+    plot_walk(runs / "fast" / "tt", options.output)
+    plot_gentle(runs / "gentle", options.output)
     return 0
 
 

@@ -1,5 +1,6 @@
 """Envelope measurement tests."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -7,23 +8,14 @@ import pytest
 
 from measure import MeasurementError, envelope
 
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+
+from make_cases import jittered_time, tone  # noqa: E402
+
 CARRIER = 2.45e9
 PERIOD = 1 / CARRIER
 NS = 1e-9
 WAVEFORMS = Path(__file__).resolve().parent / "cases" / "waveforms"
-
-
-def jittered_time(stop, points_per_period=25, seed=1):
-    """Sample times with steps varying from 0.4 to 1.6 of the mean, like adaptive steps."""
-    rng = np.random.default_rng(seed)
-    mean_step = PERIOD / points_per_period
-    steps = mean_step * rng.uniform(0.4, 1.6, int(1.1 * stop / mean_step) + 10)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= stop]
-
-
-def tone(time, level):
-    return level * np.sin(2 * np.pi * CARRIER * time + 0.7)
 
 
 def ramp(time, begin, end):
