@@ -63,7 +63,7 @@ One run of each bench at tt took the following CPU time, timed on `signoff sim .
 
 ## Getting started
 
-On a fresh machine of this project's kind (SKY130 under $PDK_ROOT, ngspice, Yosys, Icarus Verilog and Python 3), two commands set up and run what you need. Each installs the Python packages that the measurements import.
+On a fresh machine of this project's kind (SKY130 under $PDK_ROOT, ngspice, Magic, Netgen, Yosys, Icarus Verilog and Python 3), two commands set up and run what you need. Each installs the Python packages that the measurements import and builds the sequencer netlist and the extracted core first.
 
 ```
 make sim-typ
@@ -78,14 +78,23 @@ make test
 | `make sim-corners` | sparam and the switching benches (bbm, fast, gentle, compression) at every corner |
 | `make mc VDD=1.62` | the two 30-sample mismatch rows (sparam and bbm) at ss_cold and ss_hot |
 | `make gentle-mc` | 30-sample gentle runs at ff_cold and ss_hot, the corners that bound the climb and the rise, outside CI (`JOBS=4` cores) |
+| `make crossings` | sparam, bbm, gentle and compression at the six crossings of benches/crossings.toml, outside CI |
 | `make test` | pytest on the measurement code, then the sequencer bench in Icarus |
+| `make layout` | draws pt_core with layout/pt_core.tcl in Magic, extracts it, merges each arm's fingers, and runs DRC and LVS with netgen through `signoff run signoff/core.toml --only drawn` |
 | `make logic` | the sequencer bench; the OpenROAD flow is not built yet |
-| `make layout`, `make model` | not built yet, both stop with a message |
-| `make signoff` | `signoff run` on the configuration |
+| `make model` | not built yet, stops with a message |
+| `make signoff` | `signoff run` on the macro's configuration |
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every locked row of the specification at its corners and prints one verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints. The configuration signoff/polethrow.toml includes the project's copy of the locked limits, signoff/polethrow.limits.toml.
+The project needs the `signoff` command, which judges every locked row of the specification at its corners and prints one verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints. CI runs `signoff run` on both configurations in signoff/:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/polethrow.toml | models | every locked row of the specification, from the project's copy of the locked limits (signoff/polethrow.limits.toml), and the project's own rows |
+| signoff/core.toml | analog | pt_core alone: DRC, LVS, extraction and its insertion loss at 2.45 GHz (at most 1.5 dB) at every corner |
+
+pt_core is the one drawn block. Every bench that holds it simulates its extraction, in which each arm's fingers are merged into one device and every capacitance is kept (layout/merge_fingers.py). The bias, drivers and sequencer stay schematic, with estimated wire loads.
 
 polethrow has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The bias mirror is fed from the IREF pin and starts with the reference current. The reset test and the first make after reset cover the power-up state.
 
@@ -96,8 +105,9 @@ polethrow has no feedback amplifier and no self-biased block, so no stability or
 | doc/datasheet.md | ranges, timing, RF figures, pins and supply |
 | doc/design_review.rst | the failing cases found in the plan, their fixes and the runs that cover them |
 | doc/failures.md | design failures met, with cause and fix |
-| doc/crossings.md | the blocks' shortest benches at the supply and temperature crossings |
-| doc/gentle_dwell.md | the 30-sample gentle runs that check the 128-cycle dwell |
+| doc/crossings.md | the blocks' shortest benches at the crossings outside the locked corners |
+| doc/gentle_dwell.md | the gentle make, its climb, and the 30-sample gentle runs that check the 128-cycle dwell |
+| doc/return_loss.md | the trades that brought S11 at ANT under -12 dB on the extracted core |
 
 ## Pins
 
@@ -121,8 +131,9 @@ Apply no DC to the RF pins. Couple to them through capacitors.
 |---|---|
 | circuits/ | hand-written SPICE, one block a file |
 | logic/ | the sequencer in SystemVerilog, its testbench, synthesis and netlist writer |
+| layout/ | the Magic Tcl script that draws pt_core, and the finger merge of its extraction |
 | benches/ | ngspice decks and the scripts that read their waveforms |
 | measure/ | S-parameter and envelope measurements (Python) |
 | tests/ | tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review and design failures |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | datasheet, design review, design failures and records, with the scripts that draw their plots |

@@ -1,18 +1,17 @@
 # Crossing runs
 
-Each block's shortest bench was run once outside CI at two crossings of the specification's ranges that the locked corners do not cover: fast process and hot at the low supply, and slow process and cold at the high supply. The runs used `signoff sim signoff/polethrow.toml sparam bbm gentle compression --samples 0` with `--corner ff_hot --at vdd=1.62` and `--corner ss_cold --at vdd=1.98`, on the schematic with estimated wire loads, on 2026-12-22. The sequencer's own bench runs in Icarus, where no corner applies.
+Each block's shortest bench was run once outside CI at six crossings of the specification's ranges that the locked corners do not cover. Four set the passives against the transistors: slow devices with low resistor and capacitor values, and fast devices with high ones, each at both ends of the temperature range. Two set the supply against the process: fast devices hot at the low supply, and slow devices cold at the high supply. The corners are defined in benches/crossings.toml, which includes the macro's configuration, and the runs were `make crossings` (`signoff sim benches/crossings.toml sparam bbm gentle compression --samples 0`) on 2026-12-22, on the extracted core with the bias and drivers as schematic. The sequencer's own bench runs in Icarus, where no corner applies.
 
-| Figure | ff, 1.62 V, 125 C | ss, 1.98 V, -40 C | Limit |
-|---|---|---|---|
-| Insertion loss (sparam) | 0.657 dB | 0.580 dB | at most 1.5 dB |
-| Isolation (sparam) | 40.5 dB | 44.6 dB | at least 25 dB |
-| S11, worst from 0.1 to 2.5 GHz (sparam) | -12.8 dB | -12.0 dB | stretch, at most -12 dB |
-| Break-before-make gap, walk from the gentle range (bbm) | 7.73 ns | 8.38 ns | at least 2 ns |
-| Gentle rise, 10 to 90% (gentle) | 269 ns | 522 ns | 150 ns to 1 us |
-| Gentle fall to 0.2 V (gentle) | 278 ns | 493 ns | below 853 ns, two thirds of the dwell |
-| Compression at +6 dBm, worst range (compression) | 0.021 dB | 0.003 dB | at most 1 dB |
-| Compression at +10 dBm, worst range (compression) | 0.260 dB | 0.024 dB | stretch, at most 1 dB |
+| Figure | ss, R and C low, 1.62 V, -40 C | ss, R and C low, 1.62 V, 125 C | ff, R and C high, 1.98 V, -40 C | ff, R and C high, 1.98 V, 125 C | ff, 1.62 V, 125 C | ss, 1.98 V, -40 C | Limit |
+|---|---|---|---|---|---|---|---|
+| Insertion loss (sparam) | 0.583 dB | 0.787 dB | 0.370 dB | 0.604 dB | 0.676 dB | 0.512 dB | at most 1.5 dB |
+| Isolation (sparam) | 40.2 dB | 36.3 dB | 45.1 dB | 38.6 dB | 37.8 dB | 41.4 dB | at least 25 dB |
+| S11, worst from 0.1 to 2.5 GHz (sparam) | -14.2 dB | -13.4 dB | -15.5 dB | -14.8 dB | -14.7 dB | -14.2 dB | stretch, at most -12 dB |
+| Gap, walk from the gentle range (bbm) | 9.15 ns | 8.57 ns | 8.24 ns | 6.96 ns | 8.17 ns | 8.62 ns | at least 2 ns |
+| Gentle rise, 10 to 90% (gentle) | 335 ns | 478 ns | 316 ns | 478 ns | 441 ns | 363 ns | 150 ns to 1 us |
+| Gentle climb from the plateau (gentle) | 294 ns | 416 ns | 262 ns | 417 ns | 387 ns | 318 ns | at least 150 ns |
+| Gentle turn-off, break to 0.2 V (gentle) | 323 ns | 268 ns | 383 ns | 351 ns | 251 ns | 447 ns | at most 853 ns, two thirds of the dwell |
+| Compression at +6 dBm, worst range (compression) | 0.007 dB | 0.013 dB | 0.003 dB | 0.021 dB | 0.024 dB | 0.005 dB | at most 1 dB |
+| Compression at +10 dBm, worst range (compression) | 0.032 dB | 0.076 dB | 0.085 dB | 0.240 dB | 0.249 dB | 0.026 dB | stretch, at most 1 dB |
 
-Every block kept working at both crossings. Compression at +6 dBm at the ff, 1.62 V, 125 C crossing is 0.021 dB, far below the 0.5 dB at which the arms would become stacks of two devices, so the arms stay single devices. The S11 stretch row misses by 0.02 dB at the slow, high-supply crossing, as it does at the slow corners.
-
-Passives against transistors (slow devices with low resistance and capacitance, and the reverse) were not run, because the locked corners tie the resistor and capacitor corner to the process corner and no bench carries its own passive corner yet. That case stays in signoff/pending.
+Every block kept working at every crossing, and every figure is inside its limit, so no crossing needed a mend or a row of its own. The slowest gentle turn-off is 447 ns, at slow devices, cold and the high supply, because the break leg's current falls while the gate starts from the higher supply. That is still a factor of 2.9 inside the 1.28 us dwell. Compression at +6 dBm at the ff, 1.62 V, 125 C crossing is 0.024 dB, far below the 0.5 dB at which the arms would become stacks of two devices, so the arms stay single devices.
