@@ -24,39 +24,43 @@ The series and shunt arms are nfet_01v8 devices in deep n-well whose gate and bo
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone on 2026-12-22, on this project's machine. None comes from an extracted layout, because the core is not drawn yet, and none from the Verilog-A model, which is not written yet. The worst corner is the worst over ss_cold, ss_hot, ff_cold, ff_hot and tt, and over 30 mismatch samples where the row has them.
+Every figure below comes from the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone on 2026-12-22, on this project's machine. "Extracted" means the extracted pt_core (Magic, fingers merged, every capacitance kept) with the bias, drivers and sequencer as schematic transistors with estimated wire loads. None comes from the Verilog-A model, which is not written yet. The worst corner is the worst over ss_cold, ss_hot, ff_cold, ff_hot and tt, and over 30 mismatch samples where the row has them.
 
-| Row | Limit | tt | Worst | Where |
-|---|---|---|---|---|
-| Insertion loss at 2.45 GHz (sparam) | at most 1.5 dB | 0.586 dB | 0.808 dB | ss_hot |
-| Throw-to-throw isolation at 2.45 GHz (sparam) | at least 25 dB | 43.4 dB | 38.9 dB | ss_hot |
-| S11 at ANT, 0.1 to 2.5 GHz, stretch (sparam) | at most -12 dB | -12.4 dB | -11.2 dB (missed) | ss_hot |
-| Compression at +6 dBm, worst range (compression) | at most 1 dB | 0.006 dB | 0.023 dB | ff_hot |
-| Compression at +10 dBm, stretch (compression) | at most 1 dB | 0.086 dB | 0.273 dB | ff_hot |
-| Fast make, registering edge to 90% (fast) | at most 45 ns | 13.6 ns | 14.6 ns | ss_cold |
-| Throws routed in turn (fast) | at least 4 | 4 | 4 | every corner |
-| Gentle rise, 10 to 90% (gentle) | 150 ns to 1 us | 467 ns | 197 ns and 552 ns | ff_hot and ss_hot |
-| Gap in every mismatch sample (bbm, 30 samples) | at least 2 ns | | 7.54 ns | ss_hot sample 29 |
-| Insertion loss in every mismatch sample (sparam, 30 samples) | at most 1.5 dB | | 0.809 dB | ss_hot sample 13 |
-| Average supply power, 1 MHz select (power) | at most 200 uW | 67.2 uW | | tt only |
-| Hop sequence, changes routed (hops) | at least 13 | 13 | | tt only |
-| Fast make after a gentle change (hops, project row) | at most 45 ns | 23.6 ns | | tt only |
-| Gap over the walk from the gentle range (bbm, project row) | at least 2 ns | 8.11 ns | 7.11 ns | ff_hot |
-| Sequencer bench failures, checks, reset unknowns (logic) | 0, at least 1000, 0 | 0, 628870, 0 | | Icarus |
-| Model agreement (model) | at most 0.2 dB | not built | | |
-| Flow violations and slack (flow) | 0, at least 0 ns | not built | | |
+| Row | Limit | tt | Worst | Where | Margin | Source |
+|---|---|---|---|---|---|---|
+| Insertion loss at 2.45 GHz (sparam) | at most 1.5 dB | 0.551 dB | 0.768 dB | ss_hot | 0.73 dB | extracted |
+| Throw-to-throw isolation at 2.45 GHz (sparam) | at least 25 dB | 40.2 dB | 36.3 dB | ss_hot | 11.3 dB | extracted |
+| S11 at ANT, 0.1 to 2.5 GHz, stretch (sparam) | at most -12 dB | -14.6 dB | -13.3 dB | ss_hot | 1.3 dB | extracted |
+| Compression at +6 dBm, worst range (compression) | at most 1 dB | 0.007 dB | 0.022 dB | ff_hot | 0.98 dB | extracted |
+| Compression at +10 dBm, stretch (compression) | at most 1 dB | 0.085 dB | 0.245 dB | ff_hot | 0.75 dB | extracted |
+| Fast make, registering edge to 90% (fast) | at most 45 ns | 13.0 ns | 16.9 ns | ff_cold | 28.1 ns | extracted |
+| Throws routed in turn (fast) | at least 4 | 4 | 4 | every corner | 0 | extracted |
+| Gentle rise, 10 to 90% (gentle) | 150 ns to 1 us | 385 ns | 279 ns and 530 ns | ff_cold and ss_hot | 129 ns | extracted |
+| Gentle climb from the plateau (gentle, project row) | at least 150 ns | 337 ns | 237 ns | ff_cold | 87 ns | extracted |
+| Gap in every mismatch sample (bbm, 30 samples) | at least 2 ns | | 8.02 ns | ss_hot sample 7 | 6.0 ns | extracted |
+| Insertion loss in every mismatch sample (sparam, 30 samples) | at most 1.5 dB | | 0.769 dB | ss_hot sample 9 | 0.73 dB | extracted |
+| Average supply power, 1 MHz select (power) | at most 200 uW | 68.2 uW | | tt only | 132 uW | extracted |
+| Hop sequence, changes routed (hops) | at least 13 | 13 | | tt only | 0 | extracted |
+| Fast make after a gentle change (hops, project row) | at most 45 ns | 23.0 ns | | tt only | 22.0 ns | extracted |
+| Gap over the walk from the gentle range (bbm, project row) | at least 2 ns | 8.51 ns | 7.60 ns | ff_hot | 5.6 ns | extracted |
+| Sequencer bench failures, checks, reset unknowns (logic) | 0, at least 1000, 0 | 0, 628870, 0 | | Icarus | | RTL |
+| Core insertion loss, pt_core alone (signoff/core.toml) | at most 1.5 dB | | met at every corner | | | extracted |
+| Model agreement (model) | at most 0.2 dB | not built | | | | |
+| Flow violations and slack (flow) | 0, at least 0 ns | not built | | | | |
 
-The verdict of that run was SIGNOFF OPEN: every row passed but the model and flow rows, which are listed in signoff/pending with the parts that are not built yet. Both planted faults were caught. The whole of `.ci/run` took 34 minutes of wall time on 8 cores, of which the spec check took 2048 s. The 30-sample gentle runs in doc/gentle_dwell.md show that the gentle rise can fall below 150 ns under mismatch at ff_cold, which the locked row does not sample. That case is open in signoff/pending.
+The verdicts were SIGNOFF PASS for signoff/core.toml (DRC, LVS, extraction, its row and the layout fault) and SIGNOFF OPEN for signoff/polethrow.toml: every row passed but the model and flow rows, which are listed in signoff/pending with the parts that are not built yet. All three planted faults were caught. The whole of `.ci/run` took 19 minutes of wall time on 8 cores and 126 CPU-minutes (user and system time of its children), so a 2-core machine needs about an hour.
 
-One run of each bench at tt took the following CPU time, timed on `signoff sim ... --corner tt --samples 0` on this project's machine.
+pt_core measures 16393 um2 (pt_core.area_um2). Its extraction holds 122.5 fF on ANT, of which 83 fF is coupling between facing drain and source stripes to the four throws (20.8 fF each) and 39 fF is wiring to other nets, and 47.4 fF on each of RF1 to RF4, of which 20.8 fF is that coupling. The wiring alone is within the 80 fF budget on every node. The series arms are 216 um and the shunt arms 84 um (doc/return_loss.md).
+
+One run of each bench at tt took the following CPU time on the extracted core, timed on `signoff sim ... --corner tt --samples 0` on this project's machine while other runs shared it. hops took 29 CPU-minutes before it was solved with KLU, device bypass and a reltol of 1e-3 (34.9 minutes under the same load), which moved its make time by 0.003 ns.
 
 | Bench | What it runs | CPU time at tt |
 |---|---|---|
-| hops | the macro with its sequencer, twelve fast changes, a gentle one and a fast one, 3 us | 29 min |
-| fast | the macro with its sequencer, four fast changes, 230 ns | 5.6 min |
-| power | the macro with its sequencer, select at 1 MHz, 2 us | 5.3 min |
+| hops | the macro with its sequencer, twelve fast changes, a gentle one and a fast one, 3 us | 8.5 min |
+| fast | the macro with its sequencer, four fast changes, 230 ns | 3.7 min |
+| power | the macro with its sequencer, select at 1 MHz, 2 us | 2.7 min |
 | gentle | bias, drivers and core, one gentle break and make | 3.9 min |
-| compression | bias, drivers and core, three levels in each range | 2.6 min |
+| compression | bias, drivers and core, three levels in each range | 2.7 min |
 | bbm | bias, drivers and core, the fast walk from the gentle range | 24 s |
 | sparam | bias, drivers and core, four selections | 8 s |
 | logic | sequencer bench in Icarus | 2 s |

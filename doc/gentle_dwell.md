@@ -20,62 +20,62 @@ The plateau is the envelope from 10 ns after the shunt's release until it first 
 
 ## Nominal corners
 
-These figures come from the schematic, in `signoff sim signoff/polethrow.toml gentle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 4` of 2026-12-22, the same bench as `--corner C` at each corner alone. In that run the make leg's junction areas were still those of a 1 um device. The nominal runs at ff_cold and ss_hot inside the 30-sample runs below, with the final areas, differ from it by at most 0.2 ns and 1 mV.
+These figures come from the extracted core with the bias and drivers as schematic (216 um series arms), in `signoff sim signoff/polethrow.toml gentle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` of 2026-12-22. The CI run of the same day gave the same rise and climb.
 
 | Corner | Rise | Climb | Turn-off | Old throw fall | Dead time | Plateau | Pre-charge margin |
 |---|---|---|---|---|---|---|---|
-| tt | 384.8 ns | 341.0 ns | 378.5 ns | 69.3 ns | 78.7 ns | 16.6% | 54.0 mV |
-| ss_cold | 378.2 ns | 331.0 ns | 410.8 ns | 72.9 ns | 81.1 ns | 17.2% | 47.5 mV |
-| ss_hot | 526.6 ns | 456.4 ns | 340.5 ns | 83.2 ns | 113.6 ns | 17.3% | 67.4 mV |
-| ff_cold | 288.1 ns | 248.5 ns | 408.3 ns | 56.7 ns | 63.6 ns | 16.4% | 52.6 mV |
-| ff_hot | 429.1 ns | 386.4 ns | 374.8 ns | 77.6 ns | 80.5 ns | 16.2% | 56.5 mV |
+| tt | 384.9 ns | 337.5 ns | 325.4 ns | 66.4 ns | 81.7 ns | 16.8% | 67.1 mV |
+| ss_cold | 376.8 ns | 325.8 ns | 357.3 ns | 70.0 ns | 84.6 ns | 17.4% | 59.0 mV |
+| ss_hot | 530.1 ns | 453.9 ns | 295.6 ns | 79.2 ns | 118.7 ns | 17.6% | 87.9 mV |
+| ff_cold | 279.4 ns | 237.3 ns | 347.9 ns | 52.9 ns | 65.6 ns | 16.4% | 63.9 mV |
+| ff_hot | 430.8 ns | 383.2 ns | 319.3 ns | 73.7 ns | 84.2 ns | 16.4% | 73.1 mV |
 
 The climb is shortest at ff_cold and the rise longest at ss_hot, so those two corners bound the climb and were run with 30 mismatch samples.
 
 ## 30 mismatch samples
 
-These figures come from the schematic, in `signoff sim signoff/polethrow.toml gentle --corner ff_cold --samples 30 -j 2` and the same at ss_hot, both of 2026-12-22 and outside CI. `make gentle-mc` runs the pair. Each run also repeats the nominal corner, which reads 288.2 ns of rise, 248.5 ns of climb and 408.3 ns of turn-off at ff_cold, and 526.8 ns, 456.5 ns and 340.5 ns at ss_hot.
+These figures come from the extracted core with the bias and drivers as schematic, in `make gentle-mc` (`signoff sim signoff/polethrow.toml gentle --corner C --samples 30`) at ff_cold and ss_hot, of 2026-12-22 and outside CI.
 
 | Sample | ff_cold rise (ns) | ff_cold climb (ns) | ff_cold turn-off (ns) | ss_hot rise (ns) | ss_hot climb (ns) | ss_hot turn-off (ns) |
 |---|---|---|---|---|---|---|
-| 1 | 273.3 | 236.9 | 394.0 | 510.5 | 442.7 | 332.3 |
-| 2 | 269.2 | 230.8 | 404.2 | 501.8 | 434.8 | 338.1 |
-| 3 | 263.1 | 228.5 | 399.7 | 494.4 | 432.1 | 335.6 |
-| 4 | 269.9 | 233.2 | 430.3 | 503.2 | 437.7 | 353.2 |
-| 5 | 294.0 | 254.1 | 383.4 | 534.4 | 463.0 | 325.8 |
-| 6 | 282.7 | 239.8 | 405.8 | 519.5 | 445.4 | 338.9 |
-| 7 | 274.1 | 238.8 | 375.6 | 510.4 | 445.0 | 321.3 |
-| 8 | 282.3 | 240.5 | 405.5 | 518.4 | 446.9 | 338.9 |
-| 9 | 289.2 | 249.6 | 407.5 | 528.6 | 457.8 | 340.2 |
-| 10 | 291.6 | 250.9 | 363.8 | 530.9 | 459.5 | 314.0 |
-| 11 | 278.3 | 238.6 | 418.5 | 514.4 | 444.3 | 346.6 |
-| 12 | 287.2 | 253.2 | 396.0 | 526.0 | 462.8 | 333.2 |
-| 13 | 282.2 | 241.7 | 428.7 | 517.5 | 447.8 | 352.4 |
-| 14 | 278.4 | 242.8 | 411.1 | 515.0 | 450.0 | 342.2 |
-| 15 | 293.1 | 254.4 | 389.6 | 532.8 | 463.6 | 329.5 |
-| 16 | 275.5 | 236.3 | 372.8 | 509.2 | 441.9 | 319.7 |
-| 17 | 254.9 | 218.7 | 343.4 | 480.9 | 418.6 | 301.4 |
-| 18 | 277.8 | 241.5 | 398.1 | 512.3 | 448.0 | 334.4 |
-| 19 | 264.9 | 234.3 | 379.7 | 494.9 | 439.4 | 323.8 |
-| 20 | 250.3 | 217.6 | 439.3 | 476.3 | 417.8 | 358.1 |
-| 21 | 273.9 | 235.3 | 414.0 | 507.3 | 440.1 | 343.8 |
-| 22 | 302.5 | 261.1 | 390.4 | 542.7 | 471.0 | 330.3 |
-| 23 | 284.3 | 249.1 | 410.3 | 523.4 | 457.8 | 341.8 |
-| 24 | 302.2 | 262.9 | 408.7 | 544.4 | 473.9 | 340.9 |
-| 25 | 266.4 | 231.9 | 424.2 | 498.5 | 436.1 | 349.9 |
-| 26 | 276.6 | 236.8 | 403.8 | 511.7 | 442.2 | 338.1 |
-| 27 | 292.0 | 252.0 | 407.1 | 531.0 | 460.8 | 339.7 |
-| 28 | 267.4 | 228.9 | 389.5 | 501.1 | 432.3 | 329.5 |
-| 29 | 293.1 | 252.9 | 389.5 | 531.1 | 461.6 | 329.5 |
-| 30 | 295.1 | 248.4 | 383.4 | 535.4 | 455.6 | 326.2 |
+| 1 | 265.1 | 225.9 | 335.6 | 513.2 | 439.0 | 288.3 |
+| 2 | 260.3 | 219.5 | 344.6 | 503.2 | 430.4 | 293.6 |
+| 3 | 254.9 | 217.6 | 340.5 | 496.9 | 428.1 | 291.2 |
+| 4 | 261.3 | 222.2 | 366.6 | 505.8 | 433.9 | 306.6 |
+| 5 | 284.2 | 242.8 | 326.6 | 536.7 | 460.7 | 282.9 |
+| 6 | 273.7 | 228.5 | 345.8 | 522.0 | 441.8 | 294.4 |
+| 7 | 266.3 | 227.9 | 320.1 | 513.8 | 441.8 | 278.9 |
+| 8 | 272.9 | 229.5 | 345.4 | 520.2 | 443.4 | 294.4 |
+| 9 | 280.6 | 238.5 | 347.4 | 532.4 | 455.3 | 295.2 |
+| 10 | 283.1 | 239.7 | 309.9 | 535.1 | 456.9 | 272.8 |
+| 11 | 268.6 | 227.3 | 356.4 | 515.4 | 440.6 | 300.6 |
+| 12 | 280.2 | 242.6 | 337.3 | 531.8 | 461.0 | 289.1 |
+| 13 | 272.5 | 230.2 | 365.4 | 519.3 | 444.3 | 305.8 |
+| 14 | 269.9 | 231.9 | 350.0 | 518.0 | 447.2 | 296.9 |
+| 15 | 282.5 | 242.9 | 332.0 | 534.3 | 461.3 | 286.2 |
+| 16 | 266.4 | 225.3 | 317.6 | 511.3 | 437.9 | 277.3 |
+| 17 | 246.7 | 207.9 | 292.4 | 482.4 | 413.8 | 261.7 |
+| 18 | 269.2 | 230.4 | 339.3 | 515.4 | 445.0 | 290.3 |
+| 19 | 257.9 | 223.9 | 323.4 | 499.3 | 436.3 | 280.9 |
+| 20 | 242.1 | 206.8 | 374.0 | 477.7 | 412.8 | 310.8 |
+| 21 | 264.9 | 224.2 | 352.8 | 509.7 | 436.4 | 298.5 |
+| 22 | 293.5 | 249.8 | 332.8 | 546.9 | 469.4 | 286.6 |
+| 23 | 276.0 | 238.1 | 349.5 | 527.1 | 455.5 | 296.8 |
+| 24 | 293.5 | 251.9 | 348.3 | 548.9 | 472.4 | 296.0 |
+| 25 | 257.1 | 220.8 | 361.7 | 499.6 | 432.2 | 303.8 |
+| 26 | 268.1 | 225.7 | 344.2 | 514.9 | 438.4 | 293.2 |
+| 27 | 282.9 | 240.8 | 346.7 | 534.6 | 458.3 | 294.8 |
+| 28 | 259.6 | 217.9 | 331.9 | 504.2 | 427.9 | 286.2 |
+| 29 | 284.7 | 241.8 | 332.0 | 535.6 | 459.4 | 286.2 |
+| 30 | 286.2 | 236.9 | 326.7 | 539.2 | 452.4 | 283.0 |
 
 | Corner | Rise over 30 samples | Climb over 30 samples | Turn-off over 30 samples | Pre-charge margin | Dead time |
 |---|---|---|---|---|---|
-| ff_cold | 250.3 to 302.5 ns (sigma 13.1 ns) | 217.6 to 262.9 ns (sigma 11.3 ns) | 343.4 to 439.3 ns (sigma 20.5 ns) | 41.1 to 55.2 mV | 54.5 to 69.9 ns |
-| ss_hot | 476.3 to 544.4 ns (sigma 17.0 ns) | 417.8 to 473.9 ns (sigma 13.9 ns) | 301.4 to 358.1 ns (sigma 12.1 ns) | 60.7 to 76.8 mV | 98.8 to 122.3 ns |
+| ff_cold | 242.1 to 293.5 ns (sigma 12.6 ns) | 206.8 to 251.9 ns (sigma 11.0 ns) | 292.4 to 374.0 ns (sigma 17.2 ns) | 53.3 to 70.4 mV | 56.6 to 71.9 ns |
+| ss_hot | 477.7 to 548.9 ns (sigma 17.3 ns) | 412.8 to 472.4 ns (sigma 14.5 ns) | 261.7 to 310.8 ns (sigma 10.3 ns) | 77.9 to 95.4 mV | 104.4 to 127.8 ns |
 
-Every one of the 60 samples has a rise between 150 ns and 1 us and a climb of at least 150 ns, and the pre-charge lands below the 10% point in each of them. The shortest climb is 217.6 ns (ff_cold sample 20) and the longest rise 544.4 ns (ss_hot sample 24). Sample 20 has the shortest climb and the slowest turn-off at both corners, which points to the gentle roots in pt_bias, since they feed both the make and the break legs.
+Every one of the 60 samples has a rise between 150 ns and 1 us and a climb of at least 150 ns, and the pre-charge lands below the 10% point in each of them. The shortest climb is 206.8 ns (ff_cold sample 20) and the longest rise 548.9 ns (ss_hot sample 24).
 
 ## Dwell rule
 
-The slowest turn-off over the five corners and the 60 samples is 439.3 ns (ff_cold sample 20), and 1.5 times that is 659 ns, so the 1.28 us dwell holds with a factor of 2.9 on the slowest sample. GENTLE_DWELL stays at 128 cycles. The nominal turn-off at ss_cold (410.8 ns) is 2.5 ns slower than at ff_cold, and ss_cold was not run with mismatch in this round. With the ff_cold spread its slowest sample would come near 442 ns, which still leaves a factor of 2.9.
+The slowest turn-off over the five corners and the 60 samples is 374.0 ns (ff_cold sample 20). The slowest seen anywhere is 447 ns, at the slow, cold, high-supply crossing (doc/crossings.md), and 1.5 times that is 671 ns, so the 1.28 us dwell holds with a factor of 2.9. GENTLE_DWELL stays at 128 cycles. ss_cold was not run with mismatch.
