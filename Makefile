@@ -13,7 +13,7 @@ COMPRESSION_CORNERS := tt,ss_hot,ff_hot
 COMPRESSION_LEVELS := 0,2 4,8 6,10 12,14
 JOBS ?= 4
 
-.PHONY: all build setup sim-typ sim-corners mc gentle-mc crossings compression-sweep test logic layout layout-gds layout-draw model signoff clean
+.PHONY: all build setup sim-typ sim-corners mc gentle-mc crossings compression-sweep reduction-check test logic layout layout-gds layout-draw model signoff clean
 
 all: build
 
@@ -70,6 +70,14 @@ compression-sweep: setup build
 	done
 	$(PYTHON) doc/plot_compression.py --runs build/signoff/compression_sweep
 
+# sparam on the reduced core against Magic's own RC extraction, outside CI
+reduction-check: setup build
+	@status=0; for netlist in build/layout/pt_core.spice build/extracted/pt_core.spice; do \
+	  echo "reduction-check: sparam at tt and ss_hot on $$netlist"; \
+	  signoff sim $(CONFIG) sparam --corner tt,ss_hot --samples 0 -D core=$$netlist \
+	    --out build/signoff/reduction_check/$$(basename $$(dirname $$netlist)) | grep '^sparam' || status=1; \
+	done; exit $$status
+
 test: setup
 	$(PYTHON) -m pytest -v tests
 	bash logic/run_bench.sh
@@ -81,7 +89,7 @@ logic:
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-$(CORE): layout/pt_core.tcl layout/merge_fingers.py circuits/pt_core.sp circuits/pt_arm_series.sp circuits/pt_arm_shunt.sp
+$(CORE): layout/pt_core.tcl layout/reduce_rc.py circuits/pt_core.sp circuits/pt_arm_series.sp circuits/pt_arm_shunt.sp
 	$(MAKE) layout-draw
 
 # Drawn core: GDS from the Magic script
@@ -89,13 +97,14 @@ layout-gds:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pt_core.tcl </dev/null
 	@test -s build/layout/pt_core.gds || { echo "layout: Magic wrote no build/layout/pt_core.gds" >&2; exit 1; }
 
-# Magic's extraction with each arm's fingers merged
+# Magic's RC extraction, its wire resistance, and its lumped reduction with merged fingers
 layout-draw: layout-gds
-	signoff extract signoff/core.toml -D merged= pt_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/pt_core.spice build/layout/pt_core.spice
+	signoff extract signoff/core.toml -D reduced= pt_core
+	$(PYTHON) layout/reduce_rc.py --resistance build/extracted/pt_core.spice
+	$(PYTHON) layout/reduce_rc.py build/extracted/pt_core.spice build/layout/pt_core.spice
 
 # Drawn core with its DRC, LVS and extraction checks
-layout: layout-draw
+layout: $(CORE)
 	signoff run signoff/core.toml --only drawn
 
 # Verilog-A arm model, compiled, then fitted and compared at tt

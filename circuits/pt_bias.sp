@@ -40,7 +40,7 @@ XCPF VDD VBPF sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * gentle pre-charge level, one stack shared by the four series drivers
 * Only one series driver makes at a time, so one replica serves all four and its mismatch is
 * a single offset for every throw. VPRE sits one follower drop above the gate voltage at which
-* the 300 um arm starts to conduct, less the drop on XRPL.
+* the 216 um series arm starts to conduct, less the drop on XRPL.
 
 * 1.0 uA from the gentle PMOS root, 0.08 to 0.1 uA/um in the 12 um replica over the corners
 XPPR PTOP VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.2

@@ -17,7 +17,7 @@ XSWN OUT INB BOT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2
 * fast legs, 100 times the 4 uA roots, gated by the range
 * 400 uA is above 2 VDD / Rg of the series arm
 * XPFS is at L = 0.25 um because at L = 0.15 um it leaks 1 uA into a gentle make at ff_hot,
-* more than the make leg itself. At 42 um it passes the fast leg as the old 24 um device did.
+* more than the make leg itself. Its width is raised to 42 um for the 400 uA fast leg.
 XPF PFAST VBPF VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=10
 + ad=14.5 as=17.4 pd=103 ps=123.6
 XPFS TOP FASTB PFAST VDD sky130_fd_pr__pfet_01v8 L=0.25 W=42 nf=7

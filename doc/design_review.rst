@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand from the kit's model files and Liberty, without simulation. A second reading of the plan against the specification added cases R2-1 to R2-3, also without simulation. A review of the first landing's netlists and waveforms, and a reading of the amended plan without simulation, added cases R3-1 to R3-12. The cases R4-1 to R4-5 were met while the model, its hop sequences and the sequencer's flow were built and run, not in a review. The table keeps each failing case, the fix that the design now carries, and the run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand from the kit's model files and Liberty, without simulation. A second reading of the plan against the specification added cases R2-1 to R2-3, also without simulation. A review of the first landing's netlists and waveforms, and a reading of the amended plan without simulation, added cases R3-1 to R3-12. The cases R4-1 to R4-5 were met while the model, its hop sequences and the sequencer's flow were built and run, not in a review. A review of the drawn core, the model and the flow, which read their netlists and sign-off runs and simulated the core's RC extraction, added R5-1 to R5-6, and a reading of the amended plan without simulation added R5-7 to R5-11. Those that later work carries say so. The table keeps each failing case, the fix that the design now carries, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,58 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - low
      - ABC_CLOCK_PERIOD_IN_PS is set to 10000 in flow/config.mk.
      - flow bench (flow_setup_slack, flow_hold_slack)
+   * - R5-1
+     - The core was signed off on a capacitance-only extraction, which joins each net into one node. Magic's RC extraction of the same layout read isolation 22.9 dB at tt and 21.8 dB at ss_hot, because each shunt's source reached VSS only through the substrate ring (189 to 527 ohm), and 0.39 dB more loss.
+     - high
+     - Each shunt drops onto a VSS bus of stacked metal along the centre line, with a VSS pin at each side, and the ring ties to VSS only at the far edge of its cell. Straps and throw wires are stacked metal with vias in patches. The wiring is 0.73 ohm in the through path and at most 0.82 ohm from a shunt to VSS, and every bench simulates the RC extraction's reduction.
+     - every bench on the reduced RC netlist; make layout-draw prints the DC solve (doc/wire_resistance.md); fault layout_shunt_ground_through_ring (spec:isolation)
+   * - R5-2
+     - Magic's RC extraction keeps one device a stripe and a dense mesh, and a star-merged netlist still ran bbm five times slower than capacitance only.
+     - medium
+     - layout/reduce_rc.py merges the fingers on star nodes, solves each net's resistors onto its pins and stars, splits the capacitors by DC weight and keeps VDD's well ties. It reads within 0.011 dB of loss and 0.09 dB of isolation of Magic's netlist at tt and ss_hot, and bbm at tt takes 1.22 times the capacitance-only CPU.
+     - make reduction-check (doc/wire_resistance.md); tests/test_reduce_rc.py; README CPU table
+   * - R5-3
+     - The benches simulate the sequencer that logic/build.sh synthesises, while the flow routes its own, with a clock tree and hold buffers that no bench runs.
+     - medium
+     - Not fixed here. The assembly of the hard macro takes the flow's netlist into the benches.
+     - later work: the macro assembly (listed in signoff/pending)
+   * - R5-4
+     - The model is fitted and compared at 2.45 GHz only, so its agreement shows consistency rather than prediction.
+     - low
+     - Not fixed here. Loss and isolation errors at 2.40 and 2.50 GHz come with the macro assembly's views.
+     - later work (listed in signoff/pending)
+   * - R5-5
+     - The datasheet says nothing of ESD, and a pad's capacitance comes out of the S11 margin.
+     - low
+     - Not fixed here. The largest ANT pad capacitance that keeps S11 within -12 dB comes with the assembled macro's ANT wire.
+     - later work (listed in signoff/pending)
+   * - R5-6
+     - Comments describe history or old sizes, and CI ran the Magic script and the extraction twice.
+     - low
+     - The comments of pt_bias and pt_driver_series state the present reason. make layout now depends on the built core and runs only the drawn checks.
+     - reading the circuits; CI log (one 'pt_core: DRC count' line)
+   * - R5-7
+     - CPU: at the star-merged factor of 5 the benches that hold the core would take CI past 400 CPU-minutes.
+     - high
+     - The reduction above, at 1.22 times the capacitance-only CPU on bbm, before the RC core entered any configuration.
+     - README CPU table, CI wall time and CPU-minutes
+   * - R5-8
+     - A macro configuration that lists polethrow alone cannot pass LVS with wire-load capacitors and junction cards in its schematic.
+     - high
+     - Not fixed here, since the macro is not assembled yet.
+     - later work: the macro assembly (listed in signoff/pending)
+   * - R5-9
+     - Once a driver is drawn, the circuit faults that patch its schematic reach no simulation.
+     - medium
+     - Not fixed here, since no driver is drawn yet.
+     - later work: the drawn periphery (listed in signoff/pending)
+   * - R5-10
+     - A ring fault could pass if the repaired ring ties to the bus next to the shunt, leaving only 25 to 35 ohm of ring.
+     - medium
+     - Each ring ties to VSS only along its top edge, the far side of the cell from its shunt. The planted fault reads 21.6 to 23.3 dB at the five corners.
+     - fault layout_shunt_ground_through_ring (spec:isolation); doc/wire_resistance.md
+   * - R5-11
+     - The S11 trade could spend isolation margin read on capacitance alone, which wire resistance takes away.
+     - low
+     - The margin was read on the RC netlist of the repaired layout (33.5 dB at ss_hot against the 30 dB budget). S11 reads -12.9 dB at ss_hot, so the shunt was not narrowed.
+     - sparam on the reduced RC netlist; doc/wire_resistance.md

@@ -13,6 +13,9 @@ set dc_length 33
 set stripe_metal 50
 
 set pitch 0.48
+
+# half width of the VSS bus
+set bus_half 2.5
 set out_dir build/layout
 # Start from empty cells, because load reads any copy left from an earlier run
 file delete -force $out_dir
@@ -42,6 +45,24 @@ proc make_device {generator args} {
     select cell tmp
     delete
     return $made
+}
+
+# Draw a via row as short patches along its long side
+# Magic's resistance extraction credits only one metal layer under an unbroken via strip, so a
+# strip hides the parallel metal above it. Patches leave each layer its own resistance.
+proc patches {layer x1 y1 x2 y2 {length 1.4} {gap 1.6}} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    set along_x [expr {$x2 - $x1 >= $y2 - $y1}]
+    set start [expr {$along_x ? $x1 : $y1}]
+    set stop [expr {$along_x ? $x2 : $y2}]
+    set count [expr {max(1, int(($stop - $start + $gap) / ($length + $gap)))}]
+    set step [expr {$count > 1 ? ($stop - $start - $length) / ($count - 1) : 0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set a [expr {$start + $i * $step}]
+        set b [expr {min($stop, $a + $length)}]
+        if {$along_x} { rect $layer $a $y1 $b $y2 } else { rect $layer $x1 $a $x2 $b }
+    }
 }
 
 # Stack contacts from li up to metal3 over one area
@@ -82,7 +103,9 @@ proc draw_arm {device fingers x y} {
     foreach sign {-1 1} {
         rect metal2 $left [expr {$y + $sign * 0.5}] $right [expr {$y + $sign * ($outer + 0.1)}]
         rect metal3 $left [expr {$y + $sign * 0.5}] $right [expr {$y + $sign * $outer}]
-        rect via2 [expr {$left + 0.2}] [expr {$y + $sign * 0.65}] [expr {$right - 0.2}] [expr {$y + $sign * ($inner - 0.25)}]
+        patches via2 [expr {$left + 0.2}] [expr {$y + $sign * 0.65}] [expr {$right - 0.2}] [expr {$y + $sign * ($inner - 0.25)}]
+        rect metal4 $left [expr {$y + $sign * 0.5}] $right [expr {$y + $sign * $outer}]
+        patches via3 [expr {$left + 0.1}] [expr {$y + $sign * 0.6}] [expr {$right - 0.1}] [expr {$y + $sign * ($outer - 0.1)}]
     }
 
     # gate bars at both ends, joined beside the last stripe
@@ -162,6 +185,10 @@ set ring_right [expr {$x_dc + 2.0}]
 set rf_low [expr {$ys + 0.5}]
 set rf_high [expr {$ys + $half_w - 0.15}]
 rect metal3 [expr {$xs + $half_s}] $rf_low [expr {$ring_right + 1.5}] $rf_high
+rect metal4 [expr {$xs + $half_s}] $rf_low [expr {$ring_right + 1.5}] $rf_high
+rect metal5 [expr {$xs + $half_s}] $rf_low [expr {$ring_right + 1.5}] $rf_high
+patches via3 [expr {$xs + $half_s + 0.4}] [expr {$rf_low + 0.1}] [expr {$ring_right + 1.4}] [expr {$rf_high - 0.1}]
+patches via4 [expr {$xs + $half_s + 0.4}] [expr {$rf_low + 0.2}] [expr {$ring_right + 1.3}] [expr {$rf_high - 0.2}]
 rect via2 [expr {$x_dc - 0.3}] [expr {$rf_low + 0.4}] [expr {$x_dc + 0.3}] [expr {$rf_high - 0.4}]
 rect via1 [expr {$x_dc - 0.3}] [expr {$rf_low + 0.4}] [expr {$x_dc + 0.3}] [expr {$rf_high - 0.4}]
 rect metal1 [expr {$x_dc - 0.3}] [expr {$rf_low + 0.3}] [expr {$x_dc + 0.3}] [expr {$rf_high - 0.3}]
@@ -171,6 +198,8 @@ rect metal1 [expr {$x_dc - 0.115}] $rf_low [expr {$x_dc + 0.115}] [expr {$dc_low
 # ANT neck down to the core's centre line
 set s_left [expr {$xs - $half_s - 0.13}]
 rect metal3 $s_left 0 [expr {$s_left + 4.0}] [expr {$ys - 0.5}]
+rect metal4 $s_left 0 [expr {$s_left + 4.0}] [expr {$ys - 0.5}]
+patches via3 [expr {$s_left + 0.1}] 0.1 [expr {$s_left + 3.9}] [expr {$ys - 0.6}]
 
 # substrate tie ring
 set top_line [expr {$s_body_top + 1.0}]
@@ -178,16 +207,16 @@ set ring_top [expr {$top_line + 1.0}]
 box [snap5 1.6]um [snap5 1.6]um [snap5 $ring_right]um [snap5 $ring_top]um
 sky130::subconn_guard_draw
 
-# VSS: shunt source neck to the ring, resistor tops to a line on the ring
+# VSS neck from the shunt's source strap down to the bus that pt_core draws
 set h_left [expr {$xh - $half_h - 0.13}]
-rect metal3 $h_left 1.3 [expr {$h_left + 4.0}] [expr {$ys - 0.5}]
-rect metal1 $h_left 1.3 [expr {$h_left + 4.0}] 1.9
-rect mcon [expr {$h_left + 0.1}] 1.515 [expr {$h_left + 3.9}] 1.685
-rect via1 [expr {$h_left + 0.1}] 1.45 [expr {$h_left + 3.9}] 1.75
-rect via2 [expr {$h_left + 0.1}] 1.45 [expr {$h_left + 3.9}] 1.75
-rect metal2 $h_left 1.3 [expr {$h_left + 4.0}] 1.9
-rect metal2 0 [expr {$ring_top - 0.5}] [expr {$ring_right + 0.4}] [expr {$ring_top + 0.5}]
+set edge [expr {$ring_right + 1.5}]
+rect metal3 $h_left 0 [expr {$h_left + 4.0}] [expr {$ys - 0.5}]
+
+# substrate ring tied to the bus at its far edge only, through the line on its top
 rect metal2 [expr {$ring_right - 0.4}] 0 [expr {$ring_right + 0.4}] [expr {$ring_top + 0.5}]
+rect via2 [expr {$ring_right - 0.3}] 0.5 [expr {$ring_right + 0.3}] [expr {$bus_half - 0.5}]
+rect metal3 [expr {$ring_right - 0.4}] 0.4 [expr {$ring_right + 0.4}] [expr {$bus_half - 0.4}]
+rect metal2 0 [expr {$ring_top - 0.5}] [expr {$ring_right + 0.4}] [expr {$ring_top + 0.5}]
 rect metal1 1.3 [expr {$ring_top - 0.3}] [expr {$ring_right + 0.3}] [expr {$ring_top + 0.3}]
 rect mcon 1.7 [expr {$ring_top - 0.085}] [expr {$ring_right - 0.1}] [expr {$ring_top + 0.085}]
 rect via1 1.7 [expr {$ring_top - 0.15}] [expr {$ring_right - 0.1}] [expr {$ring_top + 0.15}]
@@ -222,6 +251,19 @@ set vss_term [expr {$dc_x - $dc_length / 2.0 - 1.0}]
 rect metal1 [expr {$vss_term - 0.3}] -0.125 [expr {$vss_term + 0.3}] 1.9
 rect mcon [expr {$vss_term - 0.2}] 1.515 [expr {$vss_term + 0.2}] 1.685
 
+# VSS bus along the centre line, out to a VSS pin at each side
+# Contacts are drawn here only, since Magic refuses contacts that abut across subcells.
+# Metal5 alone crosses the ANT bar and the series arms' ANT necks.
+foreach sx {-1 1} {
+    set inner [expr {$sx * $h_left}]
+    set outer [expr {$sx * $edge}]
+    rect metal3 $inner -$bus_half $outer $bus_half
+    patches via3 [expr {$inner + $sx * 0.1}] [expr {-$bus_half + 0.1}] [expr {$outer - $sx * 0.1}] [expr {$bus_half - 0.1}]
+    rect metal4 [expr {$sx * ($ant_reach + 0.5)}] -$bus_half $outer $bus_half
+    patches via4 [expr {$sx * ($ant_reach + 0.7)}] [expr {-$bus_half + 0.2}] [expr {$outer - $sx * 0.2}] [expr {$bus_half - 0.2}]
+}
+rect metal5 -$edge -$bus_half $edge $bus_half
+
 # VDD joins the two rows
 rect metal2 -0.5 [expr {-$vdd_low - 0.8}] 0.5 [expr {$vdd_low + 0.8}]
 
@@ -244,7 +286,8 @@ foreach {sx sy} {-1 1 1 1 -1 -1 1 -1} {
     pin BH$index metal1 [expr {$sx * $h_body}] [expr {$sy * ($h_body_low - 0.5)}]
 }
 pin VDD metal2 0 [expr {$vdd_low + 0.4}]
-pin VSS metal2 [expr {$ring_right / 2.0}] $ring_top
+pin VSS metal3 [expr {-$ring_right - 1.0}] 0
+pin VSS metal3 [expr {$ring_right + 1.0}] 0
 save pt_core
 
 # checks and outputs

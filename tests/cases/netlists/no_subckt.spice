@@ -1,0 +1,3 @@
+* element lines with no subcircuit around them
+X0 ANT xs1_gate RF1 BS1 sky130_fd_pr__nfet_01v8 ad=0.99 pd=6.33 as=0.99 ps=6.33 w=6 l=0.15
+Cw0 ANT RF1 2e-14

@@ -77,3 +77,27 @@ The d_cosim outputs start low, so at the first point every arm is off and all fo
 ## Flow: abc clock period in picoseconds
 
 The stock flow passes the SDC's period, given in ns, to abc as picoseconds, so abc mapped for a 10 ps clock. flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS to 10000. The netlist came out the same.
+
+## Core signed off on capacitance alone
+
+The first drawn core was signed off on a capacitance-only extraction, which joins every piece of a net into one node, so no wire had resistance. Each shunt's source reached VSS only through its throw cell's substrate ring, 189 to 527 ohm of local interconnect and tap, and Magic's RC extraction of the same layout read isolation 22.9 dB at tt and 21.8 dB at ss_hot against the 25 dB limit, with the loss 0.39 dB higher. Each shunt now drops onto a VSS bus of stacked metal along the core's centre line, the ring ties to VSS only at the far edge of its cell, and every bench simulates a reduction of the RC extraction (doc/wire_resistance.md).
+
+## Stacked metal that Magic's RC extraction does not credit
+
+Metal4 and metal5 added over the throw wire moved no resistance at all in Magic's RC extraction, and widening the metal3 below did. Magic's resistance extraction credits one metal layer under an unbroken via strip and drops the layers stacked over it. Vias between stacked straps, necks, wires and the bus are now drawn as short patches (layout/pt_core.tcl, `patches`), which took the through-path wiring from 1.23 to 0.73 ohm.
+
+## Finger contacts counted as wiring
+
+The first DC solves of the repaired core read 2.5 to 3.0 ohm from each shunt's source to VSS, over the 1 ohm budget, however wide the bus. Magic puts about 31 ohm of diffusion and licon between each 6 um finger's terminal and its stripe, which is the device's own and the same in every drawing of the arm. The resistance report now gives the wiring apart from that first resistor, and the budgets are held on the wiring.
+
+## Full-height stripe metal against the gate bars
+
+Stripe metal1 over 100% of each finger, aligned to one end as the half stripes are, put the generator's contacts and the strap's metal1 within spacing of the gate contact rows (3370 errors in Magic's DRC). Centred full stripes pass, but they read 0.9 dB worse S11 and 1.1 dB worse isolation at ss_hot for no gain in loss, so the half stripes stay.
+
+## Contacts that abut across the mirrored throw cells
+
+The first VSS bus was drawn inside the throw cell, so its vias met their mirror images on the centre line, and Magic refuses contacts that abut or overlap across subcells. The bus and its vias are now drawn once in pt_core.
+
+## Reduction reading isolation high
+
+The first lumped reduction joined VDD into one node, as it joins every net that carries no channel current, and read isolation 0.21 dB above Magic's own RC extraction at tt. VDD's five resistors are each deep n-well's tie through its n-well ring, 370 to 1000 ohm, which the wells' capacitance sees at RF. A net that reaches no device is now kept as extracted, and the reduction reads within 0.09 dB of isolation.
