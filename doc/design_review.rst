@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - +6 dBm at ff_hot. The off gate follows only part of the swing, the drain junction forward biases and the threshold drops, which leaves little margin.
      - medium
      - Budget with the capacitive divider and body effect. Arms become stacks of two devices if +6 dBm compression exceeds 0.5 dB at ff_hot or at the ff, 1.62 V, 125 C crossing.
-     - compression at ff_hot in CI; the ff, 1.62 V, 125 C crossing outside CI reads 0.024 dB at +6 dBm (doc/crossings.md)
+     - compression at ff_hot in CI; the ff, 1.62 V, 125 C crossing outside CI reads 0.026 dB at +6 dBm (doc/crossings.md)
    * - DR-4
      - Insertion loss at ss_hot. The selected throw's own capacitance was left out of the budget, and a 5 ohm shunt adds about 0.2 pF there.
      - medium

@@ -76,6 +76,17 @@ These figures come from the extracted core with the bias and drivers as schemati
 
 Every one of the 60 samples has a rise between 150 ns and 1 us and a climb of at least 150 ns, and the pre-charge lands below the 10% point in each of them. The shortest climb is 206.8 ns (ff_cold sample 20) and the longest rise 548.9 ns (ss_hot sample 24).
 
+## 30 mismatch samples on the RC core
+
+The same two runs were made again once the core was signed off on the reduced RC extraction (doc/wire_resistance.md), with `make gentle-mc` at ff_cold and `signoff sim signoff/polethrow.toml gentle --corner ss_hot --samples 30` at ss_hot, on 2026-12-22 and outside CI. The ss_hot half of `make gentle-mc` had found no core netlist, because the layout was redrawn while it ran, and was started again by hand.
+
+| Corner | Rise over 30 samples | Climb over 30 samples | Turn-off over 30 samples | Pre-charge margin | Dead time |
+|---|---|---|---|---|---|
+| ff_cold | 241.0 to 292.1 ns (sigma 12.8 ns) | 204.5 to 249.2 ns (sigma 11.1 ns) | 292.8 to 374.4 ns (sigma 17.4 ns) | 55.8 to 75.0 mV | 56.8 to 72.2 ns |
+| ss_hot | 475.6 to 546.8 ns (sigma 17.5 ns) | 409.3 to 468.5 ns (sigma 14.6 ns) | 261.8 to 311.1 ns (sigma 10.5 ns) | 78.5 to 97.7 mV | 104.4 to 128.2 ns |
+
+Every one of the 60 samples again has a rise between 150 ns and 1 us and a climb of at least 150 ns, with the pre-charge below the 10% point. Against the capacitance-only core, the ends of every range moved by at most 4 ns.
+
 ## Dwell rule
 
-The slowest turn-off over the five corners and the 60 samples is 374.0 ns (ff_cold sample 20). The slowest seen anywhere is 447 ns, at the slow, cold, high-supply crossing (doc/crossings.md), and 1.5 times that is 671 ns, so the 1.28 us dwell holds with a factor of 2.9. GENTLE_DWELL stays at 128 cycles. ss_cold was not run with mismatch.
+The slowest turn-off over the five corners and the 60 samples is 374.0 ns (ff_cold sample 20) on the capacitance-only core and 374.4 ns on the RC core. The slowest seen anywhere is 447 ns, at the slow, cold, high-supply crossing (doc/crossings.md), and 1.5 times that is 671 ns, so the 1.28 us dwell holds with a factor of 2.9. GENTLE_DWELL stays at 128 cycles. ss_cold was not run with mismatch.

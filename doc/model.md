@@ -52,20 +52,20 @@ In the fast range the new throw passes 10% at its shunt's release, before its se
 
 ## Results
 
-From the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit a431bd6 on 2026-12-22 (extracted core, drivers and bias as schematic, model fitted at each corner). The CI run of e8154dc and a `signoff sim signoff/polethrow.toml model --samples 0 -j 5` of the same day gave the same figures to the digits shown. network_error_db stayed below 5e-7 dB at every corner.
+From the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 210300f on 2026-12-22 (the reduced RC extraction of the core, drivers and bias as schematic, model fitted at each corner). network_error_db stayed below 3e-6 dB at every corner.
 
 | Corner | Transistor insertion loss | Model insertion loss | il_error_db | iso_error_db | hop_gap_ns | Series tau, fast on / off | Gentle edge error |
 |---|---|---|---|---|---|---|---|
-| tt | 0.551 dB | 0.551 dB | 0.0001 | 0.078 | 8.70 | 3.08 / 2.18 ns | 50 ns |
-| ss_cold | 0.564 dB | 0.564 dB | 0.0005 | 0.014 | 9.11 | 3.22 / 1.75 ns | 56 ns |
-| ss_hot | 0.768 dB | 0.768 dB | 0.0001 | 0.399 | 8.39 | 3.29 / 2.41 ns | 38 ns |
-| ff_cold | 0.388 dB | 0.398 dB | 0.0099 | 0.001 | 8.89 | 3.15 / 1.94 ns | 54 ns |
-| ff_hot | 0.622 dB | 0.626 dB | 0.0041 | 0.303 | 7.85 | 2.98 / 2.17 ns | 42 ns |
+| tt | 0.853 dB | 0.862 dB | 0.0090 | 0.325 | 8.57 | 3.13 / 2.20 ns | 45 ns |
+| ss_cold | 0.868 dB | 0.869 dB | 0.0024 | 0.390 | 9.03 | 3.24 / 1.92 ns | 45 ns |
+| ss_hot | 1.071 dB | 1.073 dB | 0.0026 | 0.150 | 8.27 | 3.29 / 2.41 ns | 50 ns |
+| ff_cold | 0.691 dB | 0.711 dB | 0.0204 | 0.532 | 8.68 | 3.43 / 1.96 ns | 29 ns |
+| ff_hot | 0.922 dB | 0.935 dB | 0.0136 | 0.073 | 7.69 | 3.04 / 2.16 ns | 42 ns |
 
-Every corner counts 2402 changes. The shunt's turn-on shows no driver lag at the fit's resolution, so its delay sits at the fit's floor of 10 ps at three corners and below 80 ps at the others. The fast edges agree with the transistors within 0.18 ns and the conduction fit within 9%. The gentle edges differ by up to 56 ns, because the pre-charge and the make leg give a jump and a ramp that a first-order response fits only in part. The smallest fast gap of the model, 7.85 ns at ff_hot, sits beside the transistor walk's 7.60 ns at the same corner (bbm, gap_walk).
+Every corner counts 2402 changes. The shunt's turn-on shows no driver lag at the fit's resolution, so its delay sits at the fit's floor of 10 ps at three corners and below 70 ps at the others. The fast edges agree with the transistors within 0.15 ns and the conduction fit within 8.4%. The gentle edges differ by up to 50 ns, because the pre-charge and the make leg give a jump and a ramp that a first-order response fits only in part. The smallest fast gap of the model, 7.69 ns at ff_hot, sits beside the transistor walk's 7.41 ns at the same corner (bbm, gap_walk). With wire resistance in the core the agreement on loss is 0.02 dB at worst, against 0.01 dB on the capacitance-only core, and the isolation error reaches 0.53 dB at ff_cold, against 0.40 dB.
 
 ![Model against the transistors](model_fit_tt.png)
 
 ## Limits of the model
 
-The model is linear in its RF terminals, so it carries no compression. It leaves out the couplings between throws, which moves isolation by up to 0.4 dB. Its gentle edges are first-order, so gentle timing should be taken from the gentle bench. Each figure it gives is a model figure fitted at one corner.
+The model is linear in its RF terminals, so it carries no compression. It leaves out the couplings between throws, which moves isolation by up to 0.53 dB in the runs above. Its gentle edges are first-order, so gentle timing should be taken from the gentle bench. Each figure it gives is a model figure fitted at one corner.

@@ -15,3 +15,5 @@ The remaining trades were taken in this order: a narrower shunt, then a narrower
 | 216 um (36 fingers) | 84 um (14 fingers) | 0.782 dB | 36.5 dB | -13.05 dB | -14.30 dB |
 
 A narrower series arm lowers the loss as well, because at 2.45 GHz the mismatch from the ANT capacitance costs more than the added on-resistance. A series arm of 32 fingers did not fit the throw cell's resistor placement and was not drawn. The core now uses 216 um series arms and 84 um shunt arms. With the junction cards sized from these wells, ss_hot reads 0.768 dB of loss, 36.3 dB of isolation and -13.3 dB of S11.
+
+The trades above were made on the capacitance-only extraction. With wire resistance in the extraction and the VSS bus drawn, the stripe metal was traded again and the half stripes kept, and the arms stay at these widths (doc/wire_resistance.md).
