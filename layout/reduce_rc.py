@@ -289,7 +289,7 @@ def write(netlist, reduced, target):
 
 def wire_resistance(netlist):
     """Return the farthest and mean resistance from each port to each arm's finger terminals, and the
-    farthest to the first wire nodes past them."""
+    wiring share of the farthest."""
     ports = set(netlist["ports"])
     terminals_all = {node for finger in netlist["fingers"] for node in finger["nodes"]}
     figures = []
