@@ -7,6 +7,7 @@ PORT ?= all
 VDD ?= 1.62
 SEQUENCER := build/logic/pt_sequencer.sp
 CORE := build/layout/pt_core.spice
+PERIPHERY := build/layout/pt_driver_series.spice build/layout/pt_driver_shunt.spice build/layout/pt_bias.spice
 MODEL := build/model/pt_arm.osdi
 GENTLE_MC_CORNERS := ff_cold ss_hot
 COMPRESSION_CORNERS := tt,ss_hot,ff_hot
@@ -21,8 +22,8 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Sequencer netlist of kit cells and the extracted core
-build: $(SEQUENCER) $(CORE)
+# Sequencer netlist of kit cells, the extracted core and the extracted periphery
+build: $(SEQUENCER) $(CORE) $(PERIPHERY)
 
 $(SEQUENCER): logic/pt_sequencer.sv logic/pt_clock_gate.sv logic/synth.tcl logic/spice_netlist.py
 	bash logic/build.sh
@@ -89,7 +90,7 @@ logic:
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-$(CORE): layout/pt_core.tcl layout/reduce_rc.py circuits/pt_core.sp circuits/pt_arm_series.sp circuits/pt_arm_shunt.sp
+$(CORE): layout/pt_core.tcl layout/common.tcl layout/reduce_rc.py circuits/pt_core.sp circuits/pt_arm_series.sp circuits/pt_arm_shunt.sp
 	$(MAKE) layout-draw
 
 # Drawn core: GDS from the Magic script
@@ -97,15 +98,30 @@ layout-gds:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pt_core.tcl </dev/null
 	@test -s build/layout/pt_core.gds || { echo "layout: Magic wrote no build/layout/pt_core.gds" >&2; exit 1; }
 
+# Drawn periphery: each block's GDS, then its capacitance extraction with the fingers merged
+# The block's own configuration is signoff/NAME.toml, NAME being the cell less its pt_ prefix.
+build/layout/%.spice: layout/%.tcl layout/common.tcl layout/reduce_rc.py circuits/%.sp
+	$(MAKE) layout-draw-$*
+
+layout-gds-%:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null
+	@test -s build/layout/$*.gds || { echo "layout: Magic wrote no build/layout/$*.gds" >&2; exit 1; }
+
+layout-draw-%: layout-gds-%
+	signoff extract signoff/$(patsubst pt_%,%,$*).toml -D reduced= $*
+	$(PYTHON) layout/reduce_rc.py build/extracted/$*.spice build/layout/$*.spice
+
 # Magic's RC extraction, its wire resistance, and its lumped reduction with merged fingers
 layout-draw: layout-gds
 	signoff extract signoff/core.toml -D reduced= pt_core
 	$(PYTHON) layout/reduce_rc.py --resistance build/extracted/pt_core.spice
 	$(PYTHON) layout/reduce_rc.py build/extracted/pt_core.spice build/layout/pt_core.spice
 
-# Drawn core with its DRC, LVS and extraction checks
-layout: $(CORE)
-	signoff run signoff/core.toml --only drawn
+# Drawn blocks with their DRC, LVS and extraction checks
+layout: $(CORE) $(PERIPHERY)
+	@for config in core driver_series driver_shunt bias; do \
+	  signoff run signoff/$$config.toml --only drawn || exit 1; \
+	done
 
 # Verilog-A arm model, compiled, then fitted and compared at tt
 $(MODEL): model/pt_arm.va

@@ -14,30 +14,31 @@ XSWP OUT INB TOP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2
 XSWN OUT INB BOT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
 
-* fast legs, 100 times the 4 uA roots, gated by the range
-* 400 uA is above 2 VDD / Rg of the series arm
+* fast legs, 100 unit fingers against the one-finger fast roots, gated by the range
+* 400 uA, 1.4 times VDD / Rg of the series arm, with the hold capacitor supplying the first charge
 * XPFS is at L = 0.25 um because at L = 0.15 um it leaks 1 uA into a gentle make at ff_hot,
-* more than the make leg itself. Its width is raised to 42 um for the 400 uA fast leg.
-XPF PFAST VBPF VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=10
-+ ad=14.5 as=17.4 pd=103 ps=123.6
+* more than the make leg itself. 42 um passes the 400 uA fast leg with little drop.
+XPF PFAST VBPF VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=100 nf=100
++ ad=14.5 as=14.79 pd=129 ps=131.58
 XPFS TOP FASTB PFAST VDD sky130_fd_pr__pfet_01v8 L=0.25 W=42 nf=7
 + ad=6.96 as=6.96 pd=50.32 ps=50.32
-XNF NFAST VBNF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=10
-+ ad=14.5 as=17.4 pd=103 ps=123.6
+XNF NFAST VBNF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=100
++ ad=14.5 as=14.79 pd=129 ps=131.58
 XNFS BOT FASTP NFAST VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * gentle legs, always on
-* the make leg carries 0.48 to 0.57 uA, so the gate takes 250 ns or more through the conduction window
-* the break leg carries 3 uA, so the old gate is off well inside the 128-cycle dwell
-* The make leg is a stacked pair at the root's L of 2 um, because a single narrow leg carries
-* far more than its W/L share of the 4 uA root (1.2 um gave 1.0 uA, not 0.6 uA).
-XPG1 TOP VBPG PGM VDD sky130_fd_pr__pfet_01v8 L=2 W=1.5
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPG2 PGM VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=1.5
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNG BOT VBNG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.2
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
+* the make leg carries about 0.5 uA, which sets the climb through the conduction window
+* the break leg carries about 2 uA, so the old gate is off well inside the 128-cycle dwell
+* The make leg stacks two pairs of the gentle root's unit fingers. That carries the current of
+* one finger on four fingers of gate area, which halves its mismatch.
+XPG1 TOP VBPG PGM VDD sky130_fd_pr__pfet_01v8 L=2 W=2 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+XPG2 PGM VBPG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=2 nf=2
++ ad=0.29 as=0.58 pd=2.58 ps=5.16
+* one finger of the reference diode's five, a fifth of its 10 uA
+XNG BOT VBNG VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pre-charge enable, low only while IN is high in the gentle range
 * minimum devices, a light load on IN and FASTB

@@ -185,12 +185,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R5-6
      - Comments describe history or old sizes, and CI ran the Magic script and the extraction twice.
      - low
-     - The comments of pt_bias and pt_driver_series state the present reason. make layout now depends on the built core and runs only the drawn checks.
-     - reading the circuits; CI log (one 'pt_core: DRC count' line)
+     - The comments of pt_bias and pt_driver_series state the present reason, and were written again when both moved to unit fingers (every device names what it copies). make layout depends on the built blocks and runs only their drawn checks, so each Magic script and extraction runs once in CI.
+     - reading the circuits; CI log (one DRC count line for each drawn block)
    * - R5-7
      - CPU: at the star-merged factor of 5 the benches that hold the core would take CI past 400 CPU-minutes.
      - high
-     - The reduction above, at 1.22 times the capacitance-only CPU on bbm, before the RC core entered any configuration.
+     - The reduction above, at 1.22 times the capacitance-only CPU on bbm, before the RC core entered any configuration. The drawn periphery's three configurations (DRC, LVS, extraction and a row at five corners) are booked in the README's CPU table, as are the benches on the drawn periphery.
      - README CPU table, CI wall time and CPU-minutes
    * - R5-8
      - A macro configuration that lists polethrow alone cannot pass LVS with wire-load capacitors and junction cards in its schematic.
@@ -200,8 +200,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R5-9
      - Once a driver is drawn, the circuit faults that patch its schematic reach no simulation.
      - medium
-     - Not fixed here, since no driver is drawn yet.
-     - later work: the drawn periphery (listed in signoff/pending)
+     - Each circuit fault on a driver is planted in the driver's drawing script as well as its schematic, and its build is that driver's layout target (make layout-draw-pt_driver_shunt, make layout-draw-pt_driver_series), so the benches simulate the extraction of the patched drawing.
+     - faults shunt_driver_polarity_inverted (spec:insertion_loss) and series_break_leg_narrow (spec:hop_gap) in signoff/polethrow.toml
    * - R5-10
      - A ring fault could pass if the repaired ring ties to the bus next to the shunt, leaving only 25 to 35 ohm of ring.
      - medium

@@ -1,4 +1,4 @@
-"""Layout plot of the drawn switch core."""
+"""Layout plot of a drawn block."""
 
 import argparse
 import sys
@@ -19,6 +19,7 @@ LAYERS = [
     ((70, 20), 0x7a4ad9),
     ((71, 20), 0x2fb3a8),
     ((72, 20), 0xc9a227),
+    ((89, 44), 0xe07bb5),
 ]
 
 

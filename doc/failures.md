@@ -101,3 +101,19 @@ The first VSS bus was drawn inside the throw cell, so its vias met their mirror 
 ## Reduction reading isolation high
 
 The first lumped reduction joined VDD into one node, as it joins every net that carries no channel current, and read isolation 0.21 dB above Magic's own RC extraction at tt. VDD's five resistors are each deep n-well's tie through its n-well ring, 370 to 1000 ohm, which the wells' capacitance sees at RF. A net that reaches no device is now kept as extracted, and the reduction reads within 0.09 dB of isolation.
+
+## Mirror legs in other model bins than their roots
+
+The drivers' legs were drawn as wide fingers against narrow roots: the fast legs as 10 um fingers against the bias's 1 um roots, the make leg as 1.5 um against the 8 um root, the break leg as 1.2 um against the 4 um reference diode. The kit's models bin by finger width, so each ratio was off its W/L share. At tt the series driver's fast make leg carried 213 uA and its fast break leg 556 uA against 400 uA each, and the shunt driver's legs 108 and 249 uA against 200 uA. Every device that copies another now has its finger geometry, so each ratio is a finger count (pt_bias and the drivers, in their comments). The series driver's fast legs now carry 373 and 391 uA, the shunt driver's 191 and 197 uA, the make leg 0.48 uA and the break leg 2.0 uA (one finger of the 2 uA reference finger), in DC runs of the schematic blocks at tt.
+
+## Pre-charge level far below the conduction point
+
+With the bias on unit fingers, the 40 mV drop between the level device's gate and drain put a follower at the make current 58 to 82 mV below the gate voltage at which the 216 um arm reaches its 10% point (the bias row, five corners), against the 20 to 50 mV that the gentle make is sized for. The gentle bench read 72 to 115 ns of dead time at ff_cold and ss_hot. The drop resistor is gone and the level device is diode connected, which puts the level 26 to 44 mV below the point, and the dead time at ff_cold and ss_hot falls to 52 and 84 ns with the climb within 6 ns of its old value, in gentle runs of the schematic bias.
+
+## Range buffers coupling into the bias lines
+
+The first drawing of pt_bias ran the FASTB track beside VBPF and VBNF, 12 and 11 fF of coupling in the capacitance extraction, so every range change kicked both fast roots. The range buffers now sit at the end of the track channel with a VDD or VSS track between their lines and the bias lines, which leaves under 1 fF to VBPF and 4 fF to VBNF.
+
+## Hand-written decks on the drawn drivers
+
+ngspice run outside signoff, without the kit's `ngbehavior=hsa`, picks a model bin from a device's total width, so the 100-finger legs (W=100 nf=100 at L = 0.5 um) and the 5-finger reference diode stop on a fatal model error. signoff sets it for every run. A deck run by hand needs `set ngbehavior=hsa` in its .spiceinit.
