@@ -49,3 +49,25 @@ proc stack {x1 y1 x2 y2 {from li}} {
     rect via1 $x1 $y1 $x2 $y2
     rect via2 $x1 $y1 $x2 $y2
 }
+
+# Check the top cell with Magic's DRC and write its GDS, or exit 1 on any error
+# LAYOUT_WHY in the environment lists the errors when there are none to stop on.
+proc finish {cell} {
+    global env
+    select top cell
+    puts "$cell: [format %.3f [magic::i2u [box width]]] um by [format %.3f [magic::i2u [box height]]] um"
+    drc catchup
+    drc check
+    set errors [drc listall count total]
+    puts "$cell: DRC count $errors"
+    if {$errors > 0 || [info exists env(LAYOUT_WHY)]} {
+        foreach {why boxes} [drc listall why] { puts "$cell: [llength $boxes] $why [lrange $boxes 0 2]" }
+    }
+    if {$errors > 0} {
+        puts stderr "$cell: Magic finds $errors DRC errors, no GDS written"
+        exit 1
+    }
+    gds write ../../layout/$cell.gds
+    puts "$cell: wrote build/layout/$cell.gds"
+    quit -noprompt
+}

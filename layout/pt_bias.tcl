@@ -326,17 +326,4 @@ foreach net $ports {
 save pt_bias
 
 # checks and outputs
-select top cell
-puts "pt_bias: [magic::i2u [box width]] um by [magic::i2u [box height]] um"
-drc catchup
-drc check
-set errors [drc listall count total]
-puts "pt_bias: DRC count $errors"
-if {$errors > 0} {
-    foreach {why boxes} [drc listall why] { puts "pt_bias: [llength $boxes] $why [lrange $boxes 0 2]" }
-    puts stderr "pt_bias: Magic finds $errors DRC errors, no GDS written"
-    exit 1
-}
-gds write ../../layout/pt_bias.gds
-puts "pt_bias: wrote build/layout/pt_bias.gds"
-quit -noprompt
+finish pt_bias

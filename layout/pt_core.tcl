@@ -242,18 +242,4 @@ pin VSS metal3 [expr {$ring_right + 1.0}] 0
 save pt_core
 
 # checks and outputs
-select top cell
-drc catchup
-drc check
-set errors [drc listall count total]
-puts "pt_core: DRC count $errors"
-if {[info exists env(LAYOUT_WHY)]} {
-    foreach {why boxes} [drc listall why] { puts "pt_core: [llength $boxes] $why [lrange $boxes 0 2]" }
-}
-if {$errors > 0} {
-    puts stderr "pt_core: Magic finds $errors DRC errors, no GDS written"
-    exit 1
-}
-gds write ../../layout/pt_core.gds
-puts "pt_core: wrote build/layout/pt_core.gds"
-quit -noprompt
+finish pt_core

@@ -156,6 +156,18 @@ proc pad_via {name side x} {
     return $y
 }
 
+# Join a device's gate pads on both rows by a vertical metal1 loop at loop_x, on whichever side
+# of the device it lies; return the height of its via on via_side
+proc gate_loop {name loop_x bottom top via_side} {
+    set left [expr {$loop_x < [gx $name 0]}]
+    set edge [expr {$left ? $loop_x - 0.13 : $loop_x + 0.13}]
+    foreach side {bottom top} pads [list $bottom $top] {
+        if {$left} { pad_bar $name $side {*}$pads $edge } else { pad_bar $name $side {*}$pads "" $edge }
+    }
+    vwire metal1 $loop_x [lindex [pad_y $name bottom] 0] [lindex [pad_y $name top] 1] 0.13
+    return [pad_via $name $via_side $loop_x]
+}
+
 # Tie a dummy finger's gate to the stripe beside it on the outside
 proc dummy_tie {name finger stripe} {
     set side [pad_side $name $finger]
@@ -256,18 +268,10 @@ via2 $fast_x $nfast_y
 vwire metal3 $fast_x $break_high $nfast_y 0.3
 
 # gate loop of XNFS on its left, FASTP up from it
-set loop_x 2.525
-pad_bar XNFS bottom 0 0 [expr {$loop_x - 0.13}]
-pad_bar XNFS top 1 1 [expr {$loop_x - 0.13}]
-vwire metal1 $loop_x [lindex [pad_y XNFS bottom] 0] [lindex [pad_y XNFS top] 1] 0.13
-set fastp_via [pad_via XNFS top $loop_x]
+set fastp_via [gate_loop XNFS 2.525 {0 0} {1 1} top]
 
 # gate loop of XSWN on its right, INB up from it
-set loop_x 6.33
-pad_bar XSWN bottom 0 0 "" [expr {$loop_x + 0.13}]
-pad_bar XSWN top 1 1 "" [expr {$loop_x + 0.13}]
-vwire metal1 $loop_x [lindex [pad_y XSWN bottom] 0] [lindex [pad_y XSWN top] 1] 0.13
-set inb_n_via [pad_via XSWN top $loop_x]
+set inb_n_via [gate_loop XSWN 6.33 {0 0} {1 1} top]
 set out_n_y [expr {$top_n - 0.75}]
 via1 [sx XSWN 1] $out_n_y
 
@@ -351,18 +355,10 @@ strap XPFS {0 2 4 6} $pfast_y [expr {$fast_x - 0.14}] [expr {[sx XPFS 6] + 0.14}
 via2 $fast_x $pfast_y
 
 # gate loop of XPFS on its left, FASTB down from it
-set loop_x 2.52
-pad_bar XPFS bottom 0 6 [expr {$loop_x - 0.13}]
-pad_bar XPFS top 1 5 [expr {$loop_x - 0.13}]
-vwire metal1 $loop_x [lindex [pad_y XPFS bottom] 0] [lindex [pad_y XPFS top] 1] 0.13
-set fastb_p_via [pad_via XPFS bottom $loop_x]
+set fastb_p_via [gate_loop XPFS 2.52 {0 6} {1 5} bottom]
 
 # gate loop of XSWP on its right, INB down from it
-set loop_x 8.99
-pad_bar XSWP bottom 0 0 "" [expr {$loop_x + 0.13}]
-pad_bar XSWP top 1 1 "" [expr {$loop_x + 0.13}]
-vwire metal1 $loop_x [lindex [pad_y XSWP bottom] 0] [lindex [pad_y XSWP top] 1] 0.13
-set inb_p_via [pad_via XSWP bottom $loop_x]
+set inb_p_via [gate_loop XSWP 8.99 {0 0} {1 1} bottom]
 set out_p_y [expr {$bottom_p + 1.0}]
 via1 [sx XSWP 1] $out_p_y
 
@@ -489,18 +485,4 @@ pin VSS metal1 0 0 $edge_right 1.0
 save pt_driver_series
 
 # checks and outputs
-select top cell
-drc catchup
-drc check
-set errors [drc listall count total]
-puts "pt_driver_series: DRC count $errors"
-if {[info exists env(LAYOUT_WHY)]} {
-    foreach {why boxes} [drc listall why] { puts "pt_driver_series: [llength $boxes] $why [lrange $boxes 0 2]" }
-}
-if {$errors > 0} {
-    puts stderr "pt_driver_series: Magic finds $errors DRC errors, no GDS written"
-    exit 1
-}
-gds write ../../layout/pt_driver_series.gds
-puts "pt_driver_series: wrote build/layout/pt_driver_series.gds"
-quit -noprompt
+finish pt_driver_series

@@ -215,18 +215,4 @@ pin VSS metal2 [expr {$cell_width / 2.0}] [expr {$rail / 2.0}]
 save pt_driver_shunt
 
 # checks and outputs
-select top cell
-drc catchup
-drc check
-set errors [drc listall count total]
-puts "pt_driver_shunt: DRC count $errors"
-if {[info exists env(LAYOUT_WHY)]} {
-    foreach {why boxes} [drc listall why] { puts "pt_driver_shunt: [llength $boxes] $why [lrange $boxes 0 2]" }
-}
-if {$errors > 0} {
-    puts stderr "pt_driver_shunt: Magic finds $errors DRC errors, no GDS written"
-    exit 1
-}
-gds write ../../layout/pt_driver_shunt.gds
-puts "pt_driver_shunt: wrote build/layout/pt_driver_shunt.gds"
-quit -noprompt
+finish pt_driver_shunt
