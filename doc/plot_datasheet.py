@@ -24,7 +24,7 @@ CARRIER_HZ = 2.45e9
 
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-SOURCE = "extracted core, drivers and bias as schematic"
+SOURCE = "extracted core, drivers and bias"
 
 
 def arguments():

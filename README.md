@@ -24,37 +24,40 @@ The series and shunt arms are nfet_01v8 devices in deep n-well whose gate and bo
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 210300f on 2026-12-22, on this project's machine. "Extracted" means pt_core as the lumped reduction of Magic's RC extraction (fingers merged, wire resistance and every capacitance kept, doc/wire_resistance.md) with the bias, drivers and sequencer as schematic transistors with estimated wire loads. "Model" means the Verilog-A arm model, fitted in the same run at each corner to those netlists (doc/model.md). The worst corner is the worst over ss_cold, ss_hot, ff_cold, ff_hot and tt, and over 30 mismatch samples where the row has them.
+Every figure below comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 6c84a54 on 2026-12-22, on this project's machine. "Extracted" means pt_core as the lumped reduction of Magic's RC extraction (fingers merged, wire resistance and every capacitance kept, doc/wire_resistance.md), and pt_driver_series, pt_driver_shunt and pt_bias as Magic's capacitance extraction of their drawings with each group of parallel fingers merged. The sequencer is its synthesised netlist of kit cells, and the lines between blocks carry estimated wire loads. "Model" means the Verilog-A arm model, fitted in the same run at each corner to those netlists (doc/model.md). The worst corner is the worst over ss_cold, ss_hot, ff_cold, ff_hot and tt, and over 30 mismatch samples where the row has them.
 
 | Row | Limit | tt | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|---|
 | Insertion loss at 2.45 GHz (sparam) | at most 1.5 dB | 0.853 dB | 1.071 dB | ss_hot | 0.43 dB | extracted |
 | Throw-to-throw isolation at 2.45 GHz (sparam) | at least 25 dB | 36.0 dB | 33.5 dB | ss_hot | 8.5 dB | extracted |
 | S11 at ANT, 0.1 to 2.5 GHz, stretch (sparam) | at most -12 dB | -14.1 dB | -12.9 dB | ss_hot | 0.9 dB | extracted |
-| Compression at +6 dBm, worst range (compression) | at most 1 dB | 0.007 dB | 0.024 dB | ff_hot | 0.98 dB | extracted |
-| Compression at +10 dBm, stretch (compression) | at most 1 dB | 0.095 dB | 0.264 dB | ff_hot | 0.74 dB | extracted |
-| Fast make, registering edge to 90% (fast) | at most 45 ns | 13.0 ns | 16.9 ns | ff_cold | 28.1 ns | extracted |
+| Compression at +6 dBm, worst range (compression) | at most 1 dB | 0.007 dB | 0.026 dB | ff_hot | 0.97 dB | extracted |
+| Compression at +10 dBm, stretch (compression) | at most 1 dB | 0.095 dB | 0.279 dB | ff_hot | 0.72 dB | extracted |
+| Fast make, registering edge to 90% (fast) | at most 45 ns | 12.9 ns | 13.7 ns | ss_cold | 31.3 ns | extracted |
 | Throws routed in turn (fast) | at least 4 | 4 | 4 | every corner | 0 | extracted |
-| Gentle rise, 10 to 90% (gentle) | 150 ns to 1 us | 383 ns | 278 ns and 528 ns | ff_cold and ss_hot | 128 ns | extracted |
-| Gentle climb from the plateau (gentle, project row) | at least 150 ns | 334 ns | 235 ns | ff_cold | 85 ns | extracted |
-| Gap in every mismatch sample (bbm, 30 samples) | at least 2 ns | | 7.93 ns | ss_hot sample 7 | 5.9 ns | extracted |
-| Insertion loss in every mismatch sample (sparam, 30 samples) | at most 1.5 dB | | 1.072 dB | ss_hot sample 9 | 0.43 dB | extracted |
-| Average supply power, 1 MHz select (power) | at most 200 uW | 68.2 uW | | tt only | 132 uW | extracted |
+| Gentle rise, 10 to 90% (gentle) | 150 ns to 1 us | 397 ns | 303 ns and 516 ns | ff_cold and ss_hot | 153 ns | extracted |
+| Gentle climb from the plateau (gentle, project row) | at least 150 ns | 372 ns | 275 ns | ff_cold | 125 ns | extracted |
+| Gap in every mismatch sample (bbm, 30 samples) | at least 2 ns | | 7.55 ns | ss_hot sample 22 | 5.6 ns | extracted |
+| Insertion loss in every mismatch sample (sparam, 30 samples) | at most 1.5 dB | | 1.073 dB | ss_hot sample 5 | 0.43 dB | extracted |
+| Average supply power, 1 MHz select (power) | at most 200 uW | 69.9 uW | | tt only | 130 uW | extracted |
 | Hop sequence, changes routed (hops) | at least 13 | 13 | | tt only | 0 | extracted |
-| Fast make after a gentle change (hops, project row) | at most 45 ns | 23.0 ns | | tt only | 22.0 ns | extracted |
-| Gap over the walk from the gentle range (bbm, project row) | at least 2 ns | 8.26 ns | 7.41 ns | ff_hot | 5.4 ns | extracted |
+| Fast make after a gentle change (hops, project row) | at most 45 ns | 22.9 ns | | tt only | 22.1 ns | extracted |
+| Gap over the walk from the gentle range (bbm, project row) | at least 2 ns | 7.83 ns | 7.15 ns | ff_hot | 5.1 ns | extracted |
 | Sequencer bench failures, checks, reset unknowns (logic) | 0, at least 1000, 0 | 0, 628870, 0 | | Icarus | | RTL |
 | Core insertion loss, pt_core alone (signoff/core.toml) | at most 1.5 dB | 0.853 dB | 1.071 dB | ss_hot | 0.43 dB | extracted |
+| Series driver's fast break edge (signoff/driver_series.toml) | at most 2 ns | 1.30 ns | 1.43 ns | ss_hot | 0.57 ns | extracted |
+| Shunt driver's slower fast edge (signoff/driver_shunt.toml) | at most 2 ns | 0.436 ns | 0.475 ns | ss_hot | 1.53 ns | extracted |
+| Pre-charge level below the arm's 10% point (signoff/bias.toml) | 20 to 50 mV | 29.0 mV | 25.8 mV and 44.4 mV | ss_cold and ss_hot | 5.6 mV | extracted |
 | Model agreement, insertion loss at 2.45 GHz (model) | at most 0.2 dB | 0.009 dB | 0.020 dB | ff_cold | 0.18 dB | model against extracted |
-| Smallest hop gap, 2402 changes in both ranges (model, project row) | at least 2 ns | 8.57 ns | 7.69 ns | ff_hot | 5.7 ns | model |
+| Smallest hop gap, 2402 changes in both ranges (model, project row) | at least 2 ns | 8.07 ns | 7.34 ns | ff_hot | 5.3 ns | model |
 | Hop changes completed (model, project row) | at least 2000 | 2402 | 2402 | every corner | 402 | model |
 | Flow routing violations and unrouted nets (flow) | 0 | 0 | | slow and fast | | sky130_fd_sc_hd, routed |
 | Flow worst setup slack, 5% derate (flow) | at least 0 ns | | 4.99 ns | slow | 4.99 ns | sky130_fd_sc_hd, routed |
 | Flow worst hold slack, 5% derate (flow) | at least 0 ns | | 0.31 ns | fast | 0.31 ns | sky130_fd_sc_hd, routed |
 
-The verdicts were SIGNOFF PASS for signoff/core.toml (DRC, LVS, extraction, its row and the LVS layout fault) and SIGNOFF PASS for signoff/polethrow.toml (every locked row, the project's rows, and the four planted faults: the inverted shunt driver, the make-before-break sequencer, the narrow series break leg and the shunt ground through the substrate ring, each caught by its row). The ring fault read isolation 21.6 to 23.3 dB over the five corners. signoff/pending holds the project's own rows for the drawn periphery, the macro assembly and two review items that come with it, and no row of the specification. The whole of `.ci/run` took 15.5 minutes of wall time on 8 cores and 84 CPU-minutes (user and system time of its children), while a 30-sample gentle run outside CI shared three of the cores, so a 2-core machine needs about 45 minutes, inside the 120 minutes at which CI stops.
+Every verdict was SIGNOFF PASS: signoff/core.toml (DRC, LVS, extraction, its row and the LVS layout fault), signoff/driver_series.toml, signoff/driver_shunt.toml and signoff/bias.toml (DRC, LVS, extraction and the block's row), and signoff/polethrow.toml (every locked row, the project's rows, and the four planted faults: the inverted shunt driver, the make-before-break sequencer, the narrow series break leg and the shunt ground through the substrate ring, each caught by its row). The two driver faults are planted in the drivers' drawings as well as their schematics, so the benches meet them in the extraction. signoff/pending holds the project's own rows for the macro assembly and two review items that come with it, and no row of the specification. The whole of `.ci/run` took 25 minutes of wall time on 8 cores and 115 CPU-minutes (user and system time of its children), while 30-sample gentle runs outside CI took four of the cores, so a 2-core machine needs about 60 minutes, inside the 120 minutes at which CI stops.
 
-Against the capacitance-only core of the run before (commit a431bd6), wire resistance costs 0.30 dB of loss at tt and ss_hot and 4.2 dB of isolation at tt and 2.8 dB at ss_hot, and moves S11 at ss_hot from -13.3 to -12.9 dB. The fast switching figures move by at most 0.25 ns, and the gentle rise and climb by at most 4 ns.
+Against the run before (commit 210300f, with the drivers and the bias as schematics), the RF figures move by less than 0.001 dB and compression at ff_hot by at most 0.015 dB. The drivers' legs now carry their nominal currents (doc/failures.md, "Mirror legs in other model bins than their roots"): the fast make leg carries 373 uA where it carried 213 uA, which takes the worst fast make from 16.9 ns at ff_cold to 13.7 ns at ss_cold, and the fast break leg 391 uA where it carried 556 uA, which moves the walk's smallest gap from 7.41 to 7.15 ns and the smallest gap of 30 samples from 7.93 to 7.55 ns. The gentle break leg carries 2.0 uA in place of 2.7 uA, so the turn-off grows from 325 to 456 ns at tt and to 506 ns at ff_hot, and the pre-charge level now lands 26 to 44 mV below the arm's 10% point in the bias row, where a drop resistor on the unit-finger bias held it 58 to 82 mV below (doc/failures.md). With the make leg at 0.48 uA, the rise reads 303 to 516 ns (278 to 528 ns before) and the shortest climb is 275 ns at ff_cold (235 ns before). Supply power rises from 68.2 to 69.9 uW.
 
 pt_core measures 16393 um2 (pt_core.area_um2). Its RC extraction holds 138.7 fF on ANT, of which 88 fF is coupling between facing drain and source stripes to the four throws (22.0 fF each) and 51 fF is wiring to other nets, 15 fF of it to VSS where the VSS bus crosses the ANT bar on metal5. Each of RF1 to RF4 holds 53.9 fF, of which 22.0 fF is that coupling. The wiring alone is within the 80 fF budget on every node. The series arms are 216 um and the shunt arms 84 um (doc/return_loss.md).
 
@@ -65,22 +68,65 @@ The core carries its RF and ground currents on metal (doc/wire_resistance.md). A
 | ANT to RFk through the series arm | 0.73 ohm (1.30 ohm before the repair) | 3.23 ohm | at most 1 ohm |
 | Shunt source to VSS | 0.46 to 0.82 ohm (185 to 523 ohm before) | 3.67 to 4.03 ohm | at most 1 ohm |
 
-One run of each bench at tt took the following CPU time on the reduced RC core, timed with `/usr/bin/time signoff sim signoff/polethrow.toml BENCH --corner tt --samples 0` on this project's machine on 2026-12-22, with the benches running side by side. hops took 29 CPU-minutes before it was solved with KLU, device bypass and a reltol of 1e-3, which moved its make time by 0.003 ns. On the same layout, bbm took 21.9 s on the capacitance-only netlist and 26.8 s on the reduced RC netlist, timed one after the other.
+### Drawn periphery
+
+The drivers and the bias are drawn by layout/pt_driver_series.tcl, layout/pt_driver_shunt.tcl and layout/pt_bias.tcl from the kit's device generators, with every wire drawn by the script. Devices that copy each other share one finger geometry and one orientation, with the gate poly vertical and no device rotated or mirrored, so every mirror ratio is a count of identical fingers:
+
+| Root in pt_bias | Unit finger | Root | Copies |
+|---|---|---|---|
+| fast NMOS root XNF, on VBNF | nfet_01v8, 1 um by 0.5 um | 1 finger | 100 in each series driver's break leg, 50 in each shunt driver's |
+| fast PMOS root XPF, on VBPF | pfet_01v8, 1 um by 0.5 um | 1 finger | 100 in each series driver's make leg, 50 in each shunt driver's |
+| reference diode XNREF, 10 uA from IREF | nfet_01v8, 1 um by 1 um | 5 fingers | XN1 and XN2, 2 each (4 uA); the series driver's gentle break leg, 1 (2 uA) |
+| gentle PMOS root XPG, on VBPG | pfet_01v8, 1 um by 2 um | 8 fingers | XP3, 8; the replica feed XPPR, 2 (1 uA); the series driver's gentle make leg, two stacked pairs (0.5 uA) |
+| level device XNLV, on VPRE | nfet_01v8, 6 um by 0.5 um | 2 fingers | each series driver's pre-charge follower, 2 |
+| replica XNRP and its cascode XNRC | nfet_01v8, 6 um by 0.15 um | 2 fingers each | the switch arms' fingers in pt_core |
+
+Inside pt_bias each group that copies another is one row of fingers, interdigitated (common centroid for the reference diode and the gentle PMOS root), with a dummy finger at each end whose every terminal sits on its rail. The drivers' legs keep the bias finger that they copy, each row with a dummy finger at each end. The hold capacitor of each series driver and the four decoupling capacitors of pt_bias are MIMs over the devices.
+
+| Block | Size | Area (CELL.area_um2) | Row, in its own configuration | tt | Worst | Limit |
+|---|---|---|---|---|---|---|
+| pt_driver_series | 32.6 by 36.8 um | 1199 um2 | IN at 50% to OUT at 10% in the fast range, into the series arm's gate | 1.30 ns | 1.43 ns at ss_hot | at most 2 ns |
+| pt_driver_shunt | 17.4 by 25.8 um | 449 um2 | IN at 50% to OUT at 90% or 10%, the slower, into the shunt arm's gate | 0.436 ns | 0.475 ns at ss_hot | at most 2 ns |
+| pt_bias | 71.5 by 46.8 um | 3344 um2 | follower's level at the make current below the arm's 10% point | 29.0 mV | 25.8 mV at ss_cold, 44.4 mV at ss_hot | 20 to 50 mV |
+
+Each row's reason is in its `about` line. The drivers' limit is the smallest gate time constant Rg Cg, 2 ns at the slow corners, so the gate resistor and the arm, not the driver, set the gap and the make time. The bias row holds the pre-charge below the point by more than the copies' offsets and bounds the dead time that a deeper level adds.
+
+The capacitance that each block's own extraction puts on the lines between blocks is below, summed over each net's capacitors in build/extracted/CELL.spice from `make layout` (the MIMs and the devices' own capacitance left out). The lines themselves are drawn when the macro is assembled, so pt_switch keeps the estimated loads that stand for them.
+
+| Line | Estimated load in pt_switch | pt_bias | Each pt_driver_series | Each pt_driver_shunt |
+|---|---|---|---|---|
+| GS1 to GS4 (series driver OUT) | 20 fF | | 23.3 fF | |
+| GH1 to GH4 (shunt driver OUT) | 20 fF | | | 3.3 fF |
+| FASTP | 30 fF | 13.5 fF | 2.6 fF | |
+| FASTB | 30 fF | 21.1 fF | 12.1 fF | |
+| VBNG | 30 fF | 49.6 fF | 2.3 fF | |
+| VBPG | 30 fF | 69.8 fF | 6.4 fF | |
+| VPRE | 30 fF | 82.5 fF | 5.1 fF | |
+| VBNF | none | 81.9 fF | 42.2 fF | 22.9 fF |
+| VBPF | none | 101.7 fF | 41.8 fF | 22.9 fF |
+
+### CPU time
+
+One run of each bench at tt took the following CPU time on the reduced RC core and the drawn periphery, timed with `/usr/bin/time signoff sim signoff/polethrow.toml BENCH --corner tt --samples 0` on this project's machine on 2026-12-22, with the eight benches running side by side on eight cores. hops took 29 CPU-minutes before it was solved with KLU, device bypass and a reltol of 1e-3, which moved its make time by 0.003 ns. The drawn periphery's merged extraction costs bbm 36 s against 31 s on the schematic drivers, and gentle 177 s against 140 s, timed side by side.
 
 | Bench | What it runs | CPU time at tt |
 |---|---|---|
-| hops | the macro with its sequencer, twelve fast changes, a gentle one and a fast one, 3 us | 4.5 min |
-| compression | bias, drivers and core, three levels in each range | 2.8 min |
-| gentle | bias, drivers and core, one gentle break and make | 2.3 min |
-| fast | the macro with its sequencer, four fast changes, 230 ns | 2.2 min |
+| hops | the macro with its sequencer, twelve fast changes, a gentle one and a fast one, 3 us | 5.6 min |
+| compression | bias, drivers and core, three levels in each range | 3.4 min |
+| gentle | bias, drivers and core, one gentle break and make | 3.3 min |
+| fast | the macro with its sequencer, four fast changes, 230 ns | 2.1 min |
 | power | the macro with its sequencer, select at 1 MHz, 2 us | 1.8 min |
 | flow | the kit's OpenROAD flow on the sequencer, one thread under signoff | 1.5 min |
-| model | transistor fit runs, the model's own runs and a 3.09 ms hop sequence of 2402 changes on the model with the sequencer in Icarus | 0.9 min (0.4 of it system time) |
-| bbm | bias, drivers and core, the fast walk from the gentle range | 25 s |
-| sparam | bias, drivers and core, four selections | 7 s |
+| model | transistor fit runs, the model's own runs and a 3.09 ms hop sequence of 2402 changes on the model with the sequencer in Icarus | 1.0 min (0.4 of it system time) |
+| bbm | bias, drivers and core, the fast walk from the gentle range | 42 s |
+| sparam | bias, drivers and core, four selections | 10 s |
 | logic | sequencer bench in Icarus | 2 s |
-| layout (make layout-draw) | Magic's drawing and DRC, the RC extraction and its reduction | about 10 s |
+| layout (make layout) | Magic's drawing and DRC of the four blocks, the core's RC extraction and its reduction, the periphery's extraction with merged fingers, and the drawn checks of the four configurations | 59 s (38 s wall) |
+| signoff/bias.toml | DRC, LVS, extraction and the pre-charge row at five corners | 21 s |
+| signoff/driver_series.toml | DRC, LVS, extraction and the break row at five corners | 22 s |
+| signoff/driver_shunt.toml | DRC, LVS, extraction and the edge row at five corners | 12 s |
 | layout fault, ring (faults) | `make layout-draw` on the patched script, then sparam at five corners | about 1 min |
+| driver faults (faults) | `make layout-draw-pt_driver_shunt` or `-pt_driver_series` on the patched script, then sparam or the model bench at five corners | about 1 and 5 min |
 
 ## Getting started
 
@@ -98,14 +144,14 @@ make test
 | `make sim-typ` | sparam at tt, `RANGE=fast` or `gentle`, `PORT=1` to `4` or `all` |
 | `make sim-corners` | sparam and the switching benches (bbm, fast, gentle, compression) at every corner |
 | `make mc VDD=1.62` | the two 30-sample mismatch rows (sparam and bbm) at ss_cold and ss_hot |
-| `make gentle-mc` | 30-sample gentle runs at ff_cold and ss_hot, the corners that bound the climb and the rise, outside CI (`JOBS=4` cores) |
+| `make gentle-mc` | 30-sample gentle runs at ff_cold, ss_hot and ff_hot, the corners that bound the climb, the rise and the turn-off, outside CI (`JOBS=4` cores) |
 | `make crossings` | sparam, bbm, gentle and compression at the six crossings of benches/crossings.toml, outside CI |
 | `make compression-sweep` | compression from 0 to 14 dBm in 2 dB steps at tt, ss_hot and ff_hot, two levels a run, then doc/compression_level.png from doc/plot_compression.py, outside CI (`JOBS=4` cores) |
 | `make test` | pytest on the measurement code, then the sequencer bench in Icarus |
-| `make layout` | draws pt_core with layout/pt_core.tcl in Magic, extracts it with wire resistance, prints its wiring resistance, reduces it (layout/reduce_rc.py), and runs DRC and LVS with netgen through `signoff run signoff/core.toml --only drawn` |
+| `make layout` | draws pt_core with layout/pt_core.tcl in Magic, extracts it with wire resistance, prints its wiring resistance and reduces it (layout/reduce_rc.py); draws pt_driver_series, pt_driver_shunt and pt_bias with their scripts, extracts their capacitance and merges their fingers; then runs DRC and LVS with netgen through `signoff run --only drawn` on the four block configurations. `make layout-draw-CELL` draws and extracts one periphery block |
 | `make reduction-check` | sparam at tt and ss_hot on the reduced core and on Magic's own RC extraction, outside CI (doc/wire_resistance.md) |
 | `make logic` | the sequencer bench, then the OpenROAD flow of the sequencer at the slow and fast corners (flow/run.sh, in build/flow) |
-| `make model` | compiles model/pt_arm.va with OpenVAF, then runs the model bench at tt: the fit on the extracted core and the schematic drivers and bias, the insertion loss comparison and the hop sequence (doc/model.md) |
+| `make model` | compiles model/pt_arm.va with OpenVAF, then runs the model bench at tt: the fit on the extracted core, drivers and bias, the insertion loss comparison and the hop sequence (doc/model.md) |
 | `make signoff` | `signoff run` on the macro's configuration |
 
 ## Sign-off
@@ -116,8 +162,11 @@ The project needs the `signoff` command, which judges every locked row of the sp
 |---|---|---|
 | signoff/polethrow.toml | models | every locked row of the specification, from the project's copy of the locked limits (signoff/polethrow.limits.toml), and the project's own rows |
 | signoff/core.toml | analog | pt_core alone: DRC, LVS, extraction and its insertion loss at 2.45 GHz (at most 1.5 dB) at every corner |
+| signoff/driver_series.toml | analog | pt_driver_series alone: DRC, LVS, extraction and its fast break edge into the series arm's gate (at most 2 ns) at every corner |
+| signoff/driver_shunt.toml | analog | pt_driver_shunt alone: DRC, LVS, extraction and its fast edges into the shunt arm's gate (at most 2 ns) at every corner |
+| signoff/bias.toml | analog | pt_bias alone: DRC, LVS, extraction and the gentle pre-charge level against the arm's 10% point (20 to 50 mV below it) at every corner |
 
-pt_core is the one drawn block. Every bench that holds it simulates a lumped reduction of Magic's RC extraction (layout/reduce_rc.py), in which each arm's fingers are merged into one device on star nodes, each net's wire resistors are solved exactly onto its pins and those nodes, and every capacitance is kept. It holds resistance and capacitance, no inductance and no substrate resistance. The bias, drivers and sequencer stay schematic, with estimated wire loads.
+Every analog block is drawn. Every bench that holds the core simulates a lumped reduction of Magic's RC extraction (layout/reduce_rc.py), in which each arm's fingers are merged into one device on star nodes, each net's wire resistors are solved exactly onto its pins and those nodes, and every capacitance is kept. It holds resistance and capacitance, no inductance and no substrate resistance. The drivers and the bias carry no RF current, so the benches simulate their capacitance extraction, with each group of parallel fingers merged into one device by the same script. The lines between blocks are drawn only when the macro is assembled, so pt_switch still carries their estimated loads, and the sequencer stays the synthesised netlist of kit cells.
 
 polethrow has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The bias mirror is fed from the IREF pin and starts with the reference current. The reset test and the first make after reset cover the power-up state.
 
@@ -158,7 +207,7 @@ Apply no DC to the RF pins. Couple to them through capacitors.
 | logic/ | the sequencer in SystemVerilog, its testbench, its d_cosim wrapper, synthesis and netlist writer |
 | flow/ | the script and configuration that take the sequencer through the kit's OpenROAD flow |
 | model/ | the Verilog-A arm model, its decks, its fit and the model bench with the hop sequences |
-| layout/ | the Magic Tcl script that draws pt_core, and the reduction of its RC extraction |
+| layout/ | the Magic Tcl scripts that draw pt_core, the drivers and the bias, their shared procedures (layout/common.tcl), and the reduction of the extractions |
 | benches/ | ngspice decks and the scripts that read their waveforms |
 | measure/ | S-parameter, envelope and hop-gap measurements (Python) |
 | tests/ | tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |

@@ -2,29 +2,29 @@
 
 polethrow is a reflective SP4T antenna-select switch for 2.4 GHz, built as a SKY130 hard macro. ANT is routed to one of RF1 to RF4 through a series nfet_01v8 arm in deep n-well, while every other throw is grounded by its shunt arm. Gate and body of every arm float through res_high_po resistors. A break-before-make sequencer moves the switch on a 100 MHz clock in one of two ranges.
 
-Every figure on this page comes from the extracted switch core (pt_core, drawn in Magic, extracted with wire resistance and reduced as doc/wire_resistance.md describes) with the bias, drivers and sequencer as schematic transistors, in the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 210300f on 2026-12-22, from the bench named beside it, unless another run is named. Figures from the Verilog-A arm model (doc/model.md) are marked as model figures, fitted at each corner to the same extracted core and schematic drivers. Every figure is untrimmed.
+Every figure on this page comes from the extracted switch core (pt_core, drawn in Magic, extracted with wire resistance and reduced as doc/wire_resistance.md describes) and the drawn drivers and bias (capacitance extraction, fingers merged), with the sequencer as its netlist of kit cells, in the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 6c84a54 on 2026-12-22, from the bench named beside it, unless another run is named. Figures from the Verilog-A arm model (doc/model.md) are marked as model figures, fitted at each corner to the same extracted netlists. Every figure is untrimmed.
 
 ## Ranges
 
 | Range | GENTLE | Dwell from break to make | Make, registering edge to 90% of the envelope | Envelope rise, 10 to 90% |
 |---|---|---|---|---|
-| fast | 0 | 1 cycle (10 ns) | 13.0 ns at tt, 16.9 ns at worst | not measured |
-| gentle | 1 | 128 cycles (1.28 us) | about 1.3 us plus the rise | 383 ns at tt, 278 to 528 ns over corners |
+| fast | 0 | 1 cycle (10 ns) | 12.9 ns at tt, 13.7 ns at worst | not measured |
+| gentle | 1 | 128 cycles (1.28 us) | about 1.3 us plus the rise | 397 ns at tt, 303 to 516 ns over corners |
 
-In the fast range the old series arm turns off and the old shunt arm turns on at the edge that registers SEL. One cycle later the new shunt arm turns off and the new series arm turns on. In the gentle range the old shunt arm turns on one cycle before the make, and a follower pre-charges the new series gate to just below a replica of the arm's conduction point, and a make leg of about 0.5 uA carries it through the conduction window, so the new throw's envelope climbs over a few hundred nanoseconds. The break leg carries 3 uA. When the range changes from gentle to fast, FAST rises at the registering edge and the break follows one edge later, so the make comes two edges after the registering edge.
+In the fast range the old series arm turns off and the old shunt arm turns on at the edge that registers SEL. One cycle later the new shunt arm turns off and the new series arm turns on. In the gentle range the old shunt arm turns on one cycle before the make, and a follower pre-charges the new series gate to just below a replica of the arm's conduction point, and a make leg of about 0.5 uA carries it through the conduction window, so the new throw's envelope climbs over a few hundred nanoseconds. The break leg carries 2 uA. When the range changes from gentle to fast, FAST rises at the registering edge and the break follows one edge later, so the make comes two edges after the registering edge.
 
 ## Timing
 
 | Symbol | Quantity | Value |
 |---|---|---|
 | f_CLK | clock frequency | 100 MHz |
-| t_make,fast | registering edge to 90% of the new envelope, fast range | 13.0 ns at tt, 16.9 ns at ff_cold (fast) |
-| t_gap | old throw at 10% to new throw at 10%, fast range | 8.26 ns at tt, 7.41 ns at ff_hot (bbm); 7.93 ns worst of 30 samples at ss_hot (bbm) |
-| t_off,gentle | break to the old series drive below 0.2 V, gentle range | 325 ns at tt, 357 ns at ss_cold (gentle) |
-| t_fall,gentle | old throw's envelope, 90 to 10% of its way down, gentle range | 66 ns at tt, 52 to 79 ns over corners (gentle) |
-| t_rise,gentle | 10 to 90% of the new envelope, gentle range | 383 ns at tt, 278 ns at ff_cold, 528 ns at ss_hot (gentle); 241 to 547 ns over 60 mismatch samples (doc/gentle_dwell.md) |
-| t_make,after gentle | first fast change after a gentle one | 23.0 ns at tt (hops) |
-| t_gap,hops | smallest gap over 2402 changes of a random hop sequence in both ranges, model | 8.57 ns at tt, 7.69 ns at ff_hot (model) |
+| t_make,fast | registering edge to 90% of the new envelope, fast range | 12.9 ns at tt, 13.7 ns at ss_cold (fast) |
+| t_gap | old throw at 10% to new throw at 10%, fast range | 7.83 ns at tt, 7.15 ns at ff_hot (bbm); 7.55 ns worst of 30 samples at ss_hot (bbm) |
+| t_off,gentle | break to the old series drive below 0.2 V, gentle range | 456 ns at tt, 506 ns at ff_hot (gentle) |
+| t_fall,gentle | old throw's envelope, 90 to 10% of its way down, gentle range | 95 ns at tt, 70 to 121 ns over corners (gentle) |
+| t_rise,gentle | 10 to 90% of the new envelope, gentle range | 397 ns at tt, 303 ns at ff_cold, 516 ns at ss_hot (gentle); 270 to 593 ns over 90 mismatch samples at ff_cold, ss_hot and ff_hot (doc/gentle_dwell.md) |
+| t_make,after gentle | first fast change after a gentle one | 22.9 ns at tt (hops) |
+| t_gap,hops | smallest gap over 2402 changes of a random hop sequence in both ranges, model | 8.07 ns at tt, 7.34 ns at ff_hot (model) |
 
 SEL and GENTLE are sampled on the rising edge of CLK and ignored while a change is in progress. The first edge after reset makes the selected throw without a break. During reset every series arm is off and every shunt arm is on.
 
@@ -35,12 +35,12 @@ SEL and GENTLE are sampled on the rising edge of CLK and ignored while a change 
 | Insertion loss, ANT to the selected throw, 2.45 GHz (sparam) | 0.853 dB | 1.071 dB at ss_hot | at most 1.5 dB |
 | Throw-to-throw isolation, 2.45 GHz (sparam) | 36.0 dB | 33.5 dB at ss_hot | at least 25 dB |
 | S11 at ANT, worst from 0.1 to 2.5 GHz (sparam) | -14.1 dB | -12.9 dB at ss_hot | stretch, at most -12 dB |
-| Compression at +6 dBm, worst range (compression) | 0.007 dB | 0.024 dB at ff_hot | at most 1 dB |
-| Compression at +10 dBm, worst range (compression) | 0.095 dB | 0.264 dB at ff_hot | stretch, at most 1 dB |
+| Compression at +6 dBm, worst range (compression) | 0.007 dB | 0.026 dB at ff_hot | at most 1 dB |
+| Compression at +10 dBm, worst range (compression) | 0.095 dB | 0.279 dB at ff_hot | stretch, at most 1 dB |
 
-Over 30 mismatch samples at ss_cold and ss_hot the insertion loss stays at or below 1.072 dB.
+Over 30 mismatch samples at ss_cold and ss_hot the insertion loss stays at or below 1.073 dB.
 
-Compression grows with the input level as the plot below shows, from `make compression-sweep` of 2026-12-22 (two levels a run of the compression bench) on the capacitance-only core of commit a431bd6, which was not run again on the RC core. At +6 and +10 dBm the RC core reads within 0.02 dB of that core. It reaches 1 dB only at ff_hot near +14 dBm (1.14 dB fast, 1.20 dB gentle), and stays at 0.81 dB at tt and 0.59 dB at ss_hot at +14 dBm.
+Compression grows with the input level as the plot below shows, from `make compression-sweep` of 2026-12-22 (two levels a run of the compression bench) on the capacitance-only core and the schematic drivers and bias of commit a431bd6, which was not run again since. At +6 and +10 dBm the present netlists read within 0.035 dB of that run. It reaches 1 dB only at ff_hot near +14 dBm (1.14 dB fast, 1.20 dB gentle), and stays at 0.81 dB at tt and 0.59 dB at ss_hot at +14 dBm.
 
 ![S-parameters at tt](sparameters_tt.png)
 
@@ -54,21 +54,27 @@ Compression grows with the input level as the plot below shows, from `make compr
 
 ![Drawn switch core](pt_core_layout.png)
 
-The S-parameter, walk and gentle plots are written by doc/plot_datasheet.py from the sparam, fast and gentle runs of that CI run, and the model plot by the same script from its model run at tt. doc/plot_compression.py writes the compression plot from `make compression-sweep`, and doc/plot_layout.py the layout from the GDS that `make layout` writes.
+![Drawn series driver](pt_driver_series_layout.png)
+
+![Drawn shunt driver](pt_driver_shunt_layout.png)
+
+![Drawn bias](pt_bias_layout.png)
+
+The S-parameter, walk and gentle plots are written by doc/plot_datasheet.py from the sparam, fast and gentle runs of that CI run, and the model plot by the same script from its model run at tt. doc/plot_compression.py writes the compression plot from `make compression-sweep`, and doc/plot_layout.py each layout from the GDS that `make layout` writes (`--gds build/layout/CELL.gds --output doc/CELL_layout.png`).
 
 ## Behavioural model
 
-model/pt_arm.va models each arm as an admittance that follows a gate state, fitted at each corner by the model bench to the extracted core and the schematic drivers and bias (doc/model.md). It is linear in its RF terminals and leaves out the couplings between throws.
+model/pt_arm.va models each arm as an admittance that follows a gate state, fitted at each corner by the model bench to the extracted core, drivers and bias (doc/model.md). It is linear in its RF terminals and leaves out the couplings between throws.
 
 | Corner | Insertion loss, transistors | Insertion loss, model | Difference | Smallest hop gap, model |
 |---|---|---|---|---|
-| tt | 0.853 dB | 0.862 dB | 0.0090 dB | 8.57 ns |
-| ss_cold | 0.868 dB | 0.869 dB | 0.0024 dB | 9.03 ns |
-| ss_hot | 1.071 dB | 1.073 dB | 0.0026 dB | 8.27 ns |
-| ff_cold | 0.691 dB | 0.711 dB | 0.0204 dB | 8.68 ns |
-| ff_hot | 0.922 dB | 0.935 dB | 0.0136 dB | 7.69 ns |
+| tt | 0.853 dB | 0.862 dB | 0.0090 dB | 8.07 ns |
+| ss_cold | 0.868 dB | 0.869 dB | 0.0024 dB | 8.73 ns |
+| ss_hot | 1.071 dB | 1.073 dB | 0.0025 dB | 7.92 ns |
+| ff_cold | 0.691 dB | 0.711 dB | 0.0203 dB | 8.07 ns |
+| ff_hot | 0.922 dB | 0.935 dB | 0.0135 dB | 7.34 ns |
 
-The fast edges of the model agree with the transistors within 0.15 ns at every corner, and the gentle edges within 50 ns.
+The fast edges of the model agree with the transistors within 0.2 ns at every corner, and the gentle edges within 48 ns.
 
 ## Sequencer
 
@@ -96,4 +102,4 @@ Couple the RF pins through capacitors, because each carries a DC path to VSS.
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Reference current into IREF | 10 uA |
-| Average supply power at tt, 1.8 V, 27 C, fast range, SEL toggling at 1 MHz, with the reference current (power) | 68.2 uW |
+| Average supply power at tt, 1.8 V, 27 C, fast range, SEL toggling at 1 MHz, with the reference current (power) | 69.9 uW |

@@ -16,7 +16,7 @@ drive is 1 while the drive pin is above 0.5 V. delay and tau take the values of 
 
 ## Parameters and their fit
 
-Every parameter comes from transistor runs at the corner that is judged, on the netlists that the comparison uses: the extracted pt_core and the schematic bias and drivers. The model bench (model/model_bench.py, the command bench `model`) runs them, fits, and writes arm_params.json and the .model cards into its run folder.
+Every parameter comes from transistor runs at the corner that is judged, on the netlists that the comparison uses: the extracted pt_core, drivers and bias. The model bench (model/model_bench.py, the command bench `model`) runs them, fits, and writes arm_params.json and the .model cards into its run folder.
 
 | Parameters | Deck | Fit |
 |---|---|---|
@@ -52,17 +52,17 @@ In the fast range the new throw passes 10% at its shunt's release, before its se
 
 ## Results
 
-From the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 210300f on 2026-12-22 (the reduced RC extraction of the core, drivers and bias as schematic, model fitted at each corner). network_error_db stayed below 3e-6 dB at every corner.
+From the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 6c84a54 on 2026-12-22 (the reduced RC extraction of the core, the capacitance extraction of the drawn drivers and bias, model fitted at each corner). network_error_db stayed below 3e-6 dB at every corner.
 
 | Corner | Transistor insertion loss | Model insertion loss | il_error_db | iso_error_db | hop_gap_ns | Series tau, fast on / off | Gentle edge error |
 |---|---|---|---|---|---|---|---|
-| tt | 0.853 dB | 0.862 dB | 0.0090 | 0.325 | 8.57 | 3.13 / 2.20 ns | 45 ns |
-| ss_cold | 0.868 dB | 0.869 dB | 0.0024 | 0.390 | 9.03 | 3.24 / 1.92 ns | 45 ns |
-| ss_hot | 1.071 dB | 1.073 dB | 0.0026 | 0.150 | 8.27 | 3.29 / 2.41 ns | 50 ns |
-| ff_cold | 0.691 dB | 0.711 dB | 0.0204 | 0.532 | 8.68 | 3.43 / 1.96 ns | 29 ns |
-| ff_hot | 0.922 dB | 0.935 dB | 0.0136 | 0.073 | 7.69 | 3.04 / 2.16 ns | 42 ns |
+| tt | 0.853 dB | 0.862 dB | 0.0090 | 0.325 | 8.07 | 2.83 / 1.57 ns | 42 ns |
+| ss_cold | 0.868 dB | 0.869 dB | 0.0024 | 0.390 | 8.73 | 3.02 / 1.70 ns | 47 ns |
+| ss_hot | 1.071 dB | 1.073 dB | 0.0025 | 0.150 | 7.92 | 3.16 / 1.75 ns | 47 ns |
+| ff_cold | 0.691 dB | 0.711 dB | 0.0203 | 0.532 | 8.07 | 2.56 / 1.44 ns | 31 ns |
+| ff_hot | 0.922 dB | 0.935 dB | 0.0135 | 0.073 | 7.34 | 2.70 / 1.91 ns | 37 ns |
 
-Every corner counts 2402 changes. The shunt's turn-on shows no driver lag at the fit's resolution, so its delay sits at the fit's floor of 10 ps at three corners and below 70 ps at the others. The fast edges agree with the transistors within 0.15 ns and the conduction fit within 8.4%. The gentle edges differ by up to 50 ns, because the pre-charge and the make leg give a jump and a ramp that a first-order response fits only in part. The smallest fast gap of the model, 7.69 ns at ff_hot, sits beside the transistor walk's 7.41 ns at the same corner (bbm, gap_walk). With wire resistance in the core the agreement on loss is 0.02 dB at worst, against 0.01 dB on the capacitance-only core, and the isolation error reaches 0.53 dB at ff_cold, against 0.40 dB.
+Every corner counts 2402 changes. The shunt's turn-on shows no driver lag at the fit's resolution, so its delay sits at the fit's floor of 10 ps at every corner. The fast edges agree with the transistors within 0.2 ns and the conduction fit within 8.4%. The gentle edges differ by up to 48 ns, because the pre-charge and the make leg give a jump and a ramp that a first-order response fits only in part. The smallest fast gap of the model, 7.34 ns at ff_hot, sits beside the transistor walk's 7.15 ns at the same corner (bbm, gap_walk). With the drivers' fast legs at their nominal currents (doc/failures.md) the series arm's fitted fast time constants are 0.1 to 0.9 ns shorter than on the schematic drivers of commit 210300f. With wire resistance in the core the agreement on loss is 0.02 dB at worst, against 0.01 dB on the capacitance-only core, and the isolation error reaches 0.53 dB at ff_cold, against 0.40 dB.
 
 ![Model against the transistors](model_fit_tt.png)
 
