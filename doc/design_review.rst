@@ -55,8 +55,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - DR-9
      - Model agreement. Extracted wiring alone moves insertion loss by 0.14 to 0.29 dB, so a model fitted to schematic runs cannot agree with the extracted core.
      - low
-     - The model is fitted and compared on the same netlists at the same corner: the model bench runs the extracted core and the schematic drivers and bias at the corner it judges, fits every parameter from those runs, and compares with pt_switch on the same netlists.
-     - model bench at every corner (model_agreement, at most 0.01 dB in the runs of 2026-12-22)
+     - The model is fitted and compared on the same netlists at the same corner: the model bench runs the extracted core, drivers and bias at the corner it judges, fits every parameter from those runs, and compares with pt_switch on the same netlists.
+     - model bench at every corner (model_agreement, at most 0.021 dB in the CI run of 6c84a54)
    * - R2-1
      - First fast change after a gentle one, ss_cold. If the series driver stays starved for a few nanoseconds after FAST rises, the old throw falls late and the gap drops below 2 ns.
      - medium

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ("tt", "ss_hot", "ff_hot")
 RANGES = ("fast", "gentle")
 LIMIT_DB = 1.0
-SOURCE = "extracted core, drivers and bias as schematic"
+SOURCE = "extracted core, drivers and bias"
 FIGURE = re.compile(r"^comp(\d+)_(fast|gentle)_db = (\S+)$")
 
 

@@ -40,7 +40,7 @@ SEL and GENTLE are sampled on the rising edge of CLK and ignored while a change 
 
 Over 30 mismatch samples at ss_cold and ss_hot the insertion loss stays at or below 1.073 dB.
 
-Compression grows with the input level as the plot below shows, from `make compression-sweep` of 2026-12-22 (two levels a run of the compression bench) on the capacitance-only core and the schematic drivers and bias of commit a431bd6, which was not run again since. At +6 and +10 dBm the present netlists read within 0.035 dB of that run. It reaches 1 dB only at ff_hot near +14 dBm (1.14 dB fast, 1.20 dB gentle), and stays at 0.81 dB at tt and 0.59 dB at ss_hot at +14 dBm.
+Compression grows with the input level as the plot below shows, from `make compression-sweep` (two levels a run of the compression bench) of commit 810156c on 2026-12-22, on the same netlists as the CI run. Its +6 and +10 dBm runs read the same figures as CI. It reaches 1 dB only at ff_hot near +14 dBm (1.17 dB fast, 1.26 dB gentle), and stays at 0.85 dB at tt and 0.62 dB at ss_hot at +14 dBm.
 
 ![S-parameters at tt](sparameters_tt.png)
 
