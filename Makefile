@@ -94,15 +94,14 @@ $(CORE): layout/pt_core.tcl layout/common.tcl layout/reduce_rc.py circuits/pt_co
 	$(MAKE) layout-draw
 
 # Drawn core: GDS from the Magic script
-layout-gds:
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pt_core.tcl </dev/null
-	@test -s build/layout/pt_core.gds || { echo "layout: Magic wrote no build/layout/pt_core.gds" >&2; exit 1; }
+layout-gds: layout-gds-pt_core
 
-# Drawn periphery: each block's GDS, then its capacitance extraction with the fingers merged
+# Drawn periphery: each block's capacitance extraction with the fingers merged
 # The block's own configuration is signoff/NAME.toml, NAME being the cell less its pt_ prefix.
 build/layout/%.spice: layout/%.tcl layout/common.tcl layout/reduce_rc.py circuits/%.sp
 	$(MAKE) layout-draw-$*
 
+# GDS of one block from its Magic script
 layout-gds-%:
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null
 	@test -s build/layout/$*.gds || { echo "layout: Magic wrote no build/layout/$*.gds" >&2; exit 1; }

@@ -211,5 +211,5 @@ Apply no DC to the RF pins. Couple to them through capacitors.
 | benches/ | ngspice decks and the scripts that read their waveforms |
 | measure/ | S-parameter, envelope and hop-gap measurements (Python) |
 | tests/ | tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the corners and simulator settings that the four block configurations share (signoff/common/blocks.toml), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and records, with the scripts that draw their plots |
