@@ -55,7 +55,7 @@ Every figure below comes from the `signoff run` of each configuration that `.ci/
 | Flow worst setup slack, 5% derate (flow) | at least 0 ns | | 4.99 ns | slow | 4.99 ns | sky130_fd_sc_hd, routed |
 | Flow worst hold slack, 5% derate (flow) | at least 0 ns | | 0.31 ns | fast | 0.31 ns | sky130_fd_sc_hd, routed |
 
-Every verdict was SIGNOFF PASS: signoff/core.toml (DRC, LVS, extraction, its row and the LVS layout fault), signoff/driver_series.toml, signoff/driver_shunt.toml and signoff/bias.toml (DRC, LVS, extraction and the block's row), and signoff/polethrow.toml (every locked row, the project's rows, and the four planted faults: the inverted shunt driver, the make-before-break sequencer, the narrow series break leg and the shunt ground through the substrate ring, each caught by its row). The two driver faults are planted in the drivers' drawings as well as their schematics, so the benches meet them in the extraction. signoff/pending holds the project's own rows for the macro assembly and two review items that come with it, and no row of the specification. That run took 25 minutes of wall time on 8 cores, while 30-sample gentle runs outside CI took four of the cores. A second clean-clone run, on commit 22ec0c0 (the layout scripts' shared procedures with the same geometry, documents, plots and make targets outside CI changed since), gave the same figures and verdicts in 19 minutes of wall time with nothing else running, and 115 CPU-minutes (user and system time of its children), so a 2-core machine needs about 60 minutes, inside the 120 minutes at which CI stops.
+Every verdict was SIGNOFF PASS: signoff/core.toml (DRC, LVS, extraction, its row and the LVS layout fault), signoff/driver_series.toml, signoff/driver_shunt.toml and signoff/bias.toml (DRC, LVS, extraction and the block's row), and signoff/polethrow.toml (every locked row, the project's rows, and the four planted faults: the inverted shunt driver, the make-before-break sequencer, the narrow series break leg and the shunt ground through the substrate ring, each caught by its row). The two driver faults are planted in the drivers' drawings as well as their schematics, so the benches meet them in the extraction. signoff/pending holds the project's own rows for the macro assembly and two review items that come with it, and no row of the specification. That run took 25 minutes of wall time on 8 cores, while 30-sample gentle runs outside CI took four of the cores. A later clean-clone run, on commit 2207ade (since 6c84a54: the layout scripts' shared procedures with the same geometry, the block configurations' corners in one included file, documents, plots and make targets outside CI), gave the same figures and verdicts in 19 minutes of wall time with nothing else running, and 121 CPU-minutes (user and system time of its children), so a 2-core machine needs about 65 minutes, inside the 120 minutes at which CI stops.
 
 Against the run before (commit 210300f, with the drivers and the bias as schematics), the RF figures move by less than 0.001 dB and compression at ff_hot by at most 0.015 dB. The drivers' legs now carry their nominal currents (doc/failures.md, "Mirror legs in other model bins than their roots"): the fast make leg carries 373 uA where it carried 213 uA, which takes the worst fast make from 16.9 ns at ff_cold to 13.7 ns at ss_cold, and the fast break leg 391 uA where it carried 556 uA, which moves the walk's smallest gap from 7.41 to 7.15 ns and the smallest gap of 30 samples from 7.93 to 7.55 ns. The gentle break leg carries 2.0 uA in place of 2.7 uA, so the turn-off grows from 325 to 456 ns at tt and to 506 ns at ff_hot, and the pre-charge level now lands 26 to 44 mV below the arm's 10% point in the bias row, where a drop resistor on the unit-finger bias held it 58 to 82 mV below (doc/failures.md). With the make leg at 0.48 uA, the rise reads 303 to 516 ns (278 to 528 ns before) and the shortest climb is 275 ns at ff_cold (235 ns before). Supply power rises from 68.2 to 69.9 uW.
 
