@@ -15,8 +15,11 @@ GENTLE_MC_CORNERS := ff_cold ss_hot ff_hot
 COMPRESSION_CORNERS := tt,ss_hot,ff_hot
 COMPRESSION_LEVELS := 0,2 4,8 6,10 12,14
 JOBS ?= 4
+VIEWS := build/views
+GROUND_INDUCTANCES := 0,0.1n,0.2n,0.3n,0.4n,0.5n,0.6n,0.7n,0.8n,0.9n,1n
+PAD_CAPACITANCES := 0,5f,10f,15f,20f,25f,30f,35f,40f
 
-.PHONY: all build macro setup sim-typ sim-corners mc gentle-mc crossings compression-sweep reduction-check test logic layout layout-gds layout-draw model signoff clean
+.PHONY: all build macro setup sim-typ sim-corners mc gentle-mc crossings compression-sweep ground-sweep pad-sweep views liberty pins reduction-check test logic layout layout-gds layout-draw model signoff clean
 
 all: build
 
@@ -75,6 +78,46 @@ compression-sweep: setup build
 	done
 	$(PYTHON) doc/plot_compression.py --runs build/signoff/compression_sweep
 
+# Isolation against a ground return shared by every shunt, and its datasheet plot, outside CI
+# signoff sim exits non-zero where a run misses a row, as the larger inductances do, so the plot's
+# check for every figure at every value and corner gives the target its status.
+ground-sweep: setup build
+	signoff sim $(CONFIG) sparam --samples 0 -j $(JOBS) --at lgnd=$(GROUND_INDUCTANCES) \
+	  --out build/signoff/ground_sweep || true
+	$(PYTHON) doc/plot_board.py ground --runs build/signoff/ground_sweep
+
+# ANT match against an added pad capacitance, and its datasheet plot, outside CI
+# As in ground-sweep, the plot's check gives the target its status.
+pad-sweep: setup build
+	signoff sim $(CONFIG) sparam --samples 0 -j $(JOBS) --at cpad=$(PAD_CAPACITANCES) \
+	  --out build/signoff/pad_sweep || true
+	$(PYTHON) doc/plot_board.py pad --runs build/signoff/pad_sweep
+
+# Liberty views of the digital pins at the flow's slow and fast corners, written by OpenSTA
+liberty: build
+	bash views/liberty.sh
+
+# The LEF's pins read back by OpenROAD, and the pin map
+pins: build
+	bash views/pins.sh
+
+# Views for the integrator: the Liberty views, the pin map, touchstone files of every state at every
+# corner to 7.5 GHz, and the behavioural view with its arm cards at every corner
+views: setup build liberty pins
+	signoff sim $(CONFIG) sparam --samples 0 -j $(JOBS) --at alloff=1 --at fstop=7.5G \
+	  --out build/signoff/views
+	$(PYTHON) views/touchstone.py --runs build/signoff/views --output $(VIEWS)/touchstone
+	signoff sim $(CONFIG) model --samples 0 -j $(JOBS) --out build/signoff/views_model
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  mkdir -p $(VIEWS)/behavioural/$$corner && \
+	  cp build/signoff/views_model/spec/model/$$corner/polethrow_model_params.sp $(VIEWS)/behavioural/$$corner/ || exit 1; \
+	done
+	cp model/polethrow_model.sp model/pt_arm.va $(VIEWS)/behavioural/
+	openvaf model/pt_arm.va -o $(VIEWS)/behavioural/pt_arm.osdi
+	iverilog -g2012 -Wall -Wno-timescale -s pt_sequencer_cosim -o $(VIEWS)/behavioural/pt_sequencer_cosim.vvp \
+	  logic/pt_sequencer_cosim.sv logic/pt_clock_gate.sv logic/pt_sequencer.sv
+	@echo "views: wrote the behavioural view in $(VIEWS)/behavioural"
+
 # sparam on the reduced core against Magic's own RC extraction, outside CI
 reduction-check: setup build
 	@status=0; for netlist in build/layout/pt_core.spice build/extracted/pt_core.spice; do \
@@ -83,7 +126,7 @@ reduction-check: setup build
 	    --out build/signoff/reduction_check/$$(basename $$(dirname $$netlist)) | grep '^sparam' || status=1; \
 	done; exit $$status
 
-test: setup build
+test: setup build liberty pins
 	$(PYTHON) -m pytest -v tests
 	bash logic/run_bench.sh
 

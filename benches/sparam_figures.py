@@ -32,6 +32,19 @@ def main():
     print(f"il_db = {figures['il_db']:.4f}")
     print(f"iso_db = {figures['iso_db']:.3f}")
     print(f"s11_db = {figures['s11_db']:.3f}")
+
+    # Print the all-off state's isolation when the bench took it
+    off_path = run_folder / "off.s5p"
+    if off_path.exists():
+        try:
+            off = sparams.off_isolation(off_path)
+        except MeasurementError as error:
+            print(f"sparam: {error}", file=sys.stderr)
+            return 1
+        print(f"every series arm off, weakest isolation from ANT on throw {off['off_iso_throw']}")
+        for throw, isolation in off["by_throw"].items():
+            print(f"off_iso_rf{throw}_db = {isolation:.3f}")
+        print(f"off_iso_db = {off['off_iso_db']:.3f}")
     return 0
 
 

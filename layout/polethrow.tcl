@@ -543,7 +543,7 @@ foreach sign {-1 1} {
 
 # Label the ports in the order of the .subckt line, with their direction and use
 set port_kinds {
-    ANT {inout signal} RF1 {inout signal} RF2 {inout signal} RF3 {inout signal} RF4 {inout signal}
+    ANT {inout analog} RF1 {inout analog} RF2 {inout analog} RF3 {inout analog} RF4 {inout analog}
     SEL0 {input signal} SEL1 {input signal} GENTLE {input signal} CLK {input clock} RST_N {input signal}
     IREF {input analog} VDD {inout power} VSS {inout ground}
 }

@@ -124,6 +124,20 @@ def switch_figures(paths_by_selected_throw, freq_hz=2.45e9, s11_band=(0.1e9, 2.5
     return figures
 
 
+def off_isolation(path, freq_hz=2.45e9):
+    """Isolation from ANT to each throw in a file taken with every series arm off.
+
+    Returns the isolation of each throw, in the weaker direction, and the
+    weakest throw with its figure.
+    """
+    network = load(path)
+    if network.nports != SWITCH_PORTS:
+        raise MeasurementError(f"{path}: switch file has {network.nports} ports, expected {SWITCH_PORTS}")
+    by_throw = {throw: isolation_db(network, freq_hz, ANTENNA_PORT, throw + 1) for throw in THROWS}
+    weakest = min(by_throw, key=by_throw.get)
+    return {"by_throw": by_throw, "off_iso_db": by_throw[weakest], "off_iso_throw": weakest}
+
+
 def _check_layout(path, ports):
     """Parse a Touchstone 1 file on its own and return its frequencies in Hz.
 

@@ -164,3 +164,19 @@ def test_missing_touchstone_is_refused():
     with pytest.raises(MeasurementError, match="not found") as caught:
         sparams.load(absent)
     print(caught.value)
+
+
+def test_off_isolation_finds_the_weakest_throw():
+    # With throw 2 selected, ANT to RF2 is the weakest path, and its figure is the loss
+    path = TOUCHSTONE / "scikit_rf_sel2.s5p"
+    figures = sparams.off_isolation(path, FREQ)
+    network = sparams.load(path)
+    print(f"off isolation by throw: {figures['by_throw']}")
+    assert figures["off_iso_throw"] == 2
+    assert figures["off_iso_db"] == pytest.approx(sparams.isolation_db(network, FREQ, 1, 3))
+    assert figures["off_iso_db"] == min(figures["by_throw"].values())
+
+
+def test_off_isolation_refuses_a_two_port():
+    with pytest.raises(MeasurementError, match="5"):
+        sparams.off_isolation(TOUCHSTONE / "thru.s2p", FREQ)

@@ -4,14 +4,17 @@
 
 * four series and four shunt arms, fast range
 VFAST fast 0 1
-NS1 ant rf1 s1 fast xs1 pt_series_arm
-NS2 ant rf2 s2 fast xs2 pt_series_arm
-NS3 ant rf3 s3 fast xs3 pt_series_arm
-NS4 ant rf4 s4 fast xs4 pt_series_arm
-NH1 rf1 0 h1 fast xh1 pt_shunt_arm
-NH2 rf2 0 h2 fast xh2 pt_shunt_arm
-NH3 rf3 0 h3 fast xh3 pt_shunt_arm
-NH4 rf4 0 h4 fast xh4 pt_shunt_arm
+NS1 core_ant core_rf1 s1 fast xs1 pt_series_arm
+NS2 core_ant core_rf2 s2 fast xs2 pt_series_arm
+NS3 core_ant core_rf3 s3 fast xs3 pt_series_arm
+NS4 core_ant core_rf4 s4 fast xs4 pt_series_arm
+NH1 core_rf1 0 h1 fast xh1 pt_shunt_arm
+NH2 core_rf2 0 h2 fast xh2 pt_shunt_arm
+NH3 core_rf3 0 h3 fast xh3 pt_shunt_arm
+NH4 core_rf4 0 h4 fast xh4 pt_shunt_arm
+
+* RF wires to the pins, from the including deck
+XWIRES core_ant core_rf1 core_rf2 core_rf3 core_rf4 ant rf1 rf2 rf3 rf4 0 polethrow_rf_wires
 
 * drives, throw 1 selected
 VS1 s1 0 1

@@ -41,6 +41,12 @@ set num_threads=1
 op
 let supply = v(vdd)
 set level = "$&supply"
+
+* keep the reference pin's level for the behavioural view's load
+let iref_v = v(iref)
+echo "* iref_v" > switch_bias.dat
+echo "$&iref_v" >> switch_bias.dat
+
 set output = switch_loss.dat
 .include throw_losses.inc
 .endc
