@@ -17,7 +17,7 @@ COMPRESSION_LEVELS := 0,2 4,8 6,10 12,14
 JOBS ?= 4
 VIEWS := build/views
 GROUND_INDUCTANCES := 0,0.1n,0.2n,0.3n,0.4n,0.5n,0.6n,0.7n,0.8n,0.9n,1n
-PAD_CAPACITANCES := 0,5f,10f,15f,20f,25f,30f,35f,40f
+PAD_CAPACITANCES := 0,5f,10f,15f,20f,25f,30f,35f,40f,50f,60f,80f,100f,150f,200f
 
 .PHONY: all build macro setup sim-typ sim-corners mc gentle-mc crossings compression-sweep ground-sweep pad-sweep views liberty pins reduction-check test logic layout layout-gds layout-draw model signoff clean
 
