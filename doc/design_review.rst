@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand from the kit's model files and Liberty, without simulation. A second reading of the plan against the specification added cases R2-1 to R2-3, also without simulation. A review of the first landing's netlists and waveforms, and a reading of the amended plan without simulation, added cases R3-1 to R3-12. The cases R4-1 to R4-5 were met while the model, its hop sequences and the sequencer's flow were built and run, not in a review. A review of the drawn core, the model and the flow, which read their netlists and sign-off runs and simulated the core's RC extraction, added R5-1 to R5-6, and a reading of the amended plan without simulation added R5-7 to R5-11. Those that later work carries say so. The assembly of the hard macro carries R5-3, R5-7, R5-8 and the macro's part of R6-1. The table keeps each failing case, the fix that the design now carries, and the run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand from the kit's model files and Liberty, without simulation. A second reading of the plan against the specification added cases R2-1 to R2-3, also without simulation. A review of the first landing's netlists and waveforms, and a reading of the amended plan without simulation, added cases R3-1 to R3-12. The cases R4-1 to R4-5 were met while the model, its hop sequences and the sequencer's flow were built and run, not in a review. A review of the drawn core, the model and the flow, which read their netlists and sign-off runs and simulated the core's RC extraction, added R5-1 to R5-6, and a reading of the amended plan without simulation added R5-7 to R5-11. Those that later work carries say so. The assembly of the hard macro carries R5-3, R5-7, R5-8 and the macro's part of R6-1, and the macro's views carry R5-4, R5-5 and the rest of R6-1. The table keeps each failing case, the fix that the design now carries, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -175,13 +175,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R5-4
      - The model is fitted and compared at 2.45 GHz only, so its agreement shows consistency rather than prediction.
      - low
-     - Not fixed here. Loss and isolation errors at 2.40 and 2.50 GHz come with the macro assembly's views.
-     - later work (listed in signoff/pending)
+     - The model bench prints the model's loss and isolation errors at 2.40 and 2.50 GHz at every corner, and the model deck carries the macro's RF wires as the transistor deck does. The loss errors are project rows (model_agreement_2g40 and model_agreement_2g50, at most 0.2 dB): at most 0.021 dB, at ff_cold, against 0.020 dB at 2.45 GHz. The isolation error, 0.07 to 0.53 dB, is the couplings between throws that the model leaves out.
+     - model bench at every corner (signoff/polethrow.toml); doc/model.md
    * - R5-5
      - The datasheet says nothing of ESD, and a pad's capacitance comes out of the S11 margin.
      - low
-     - Not fixed here. The largest ANT pad capacitance that keeps S11 within -12 dB comes with the assembled macro's ANT wire.
-     - later work (listed in signoff/pending)
+     - The datasheet states that the macro has no pads and no ESD devices. The sparam bench takes a pad capacitance from ANT to VSS (cpad, 0 by default), and `make pad-sweep` sweeps it from 0 to 40 fF at every corner: 22 fF keeps S11 within -12 dB at ss_hot, for 0.018 dB of loss, and the other corners hold the whole sweep.
+     - make pad-sweep (sparam at every corner); datasheet, "ESD and the ANT pad"
    * - R5-6
      - Comments describe history or old sizes, and CI ran the Magic script and the extraction twice.
      - low
@@ -215,5 +215,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R6-1
      - Every shunt returns through VSS, and every bench ties VSS to ideal ground. A ground return of 1 nH shared by the four throws reads 24.2 dB of isolation at ss_hot.
      - medium
-     - The core's VSS bus reaches VSS pins on either side of every RF pin by its own straps on metal3 to metal5, and the periphery's supply columns meet it only at those pins. The inductance parameter of the sparam bench and its sweep come with the macro's views.
-     - README, "Hard macro" (DC solve of the macro's RC extraction); the sweep is later work
+     - The core's VSS bus reaches VSS pins on either side of every RF pin by its own straps on metal3 to metal5, and the periphery's supply columns meet it only at those pins. The sparam bench takes the shared ground-return inductance (lgnd, 0 by default, with the supply and drive sources on the macro's VSS), and `make ground-sweep` sweeps it from 0 to 1 nH at every corner: 0.57 nH holds 25 dB at ss_hot (0.62 nH at tt), and 1 nH reads 21.9 dB at tt and 21.4 dB at ss_hot. The datasheet gives the table and the plot.
+     - README, "Hard macro" (DC solve of the macro's RC extraction); make ground-sweep (sparam at every corner); datasheet, "Ground return"

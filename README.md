@@ -49,7 +49,10 @@ Every figure below comes from the `signoff run` of each configuration that `.ci/
 | Series driver's fast break edge (signoff/driver_series.toml) | at most 2 ns | 1.30 ns | 1.43 ns | ss_hot | 0.57 ns | extracted |
 | Shunt driver's slower fast edge (signoff/driver_shunt.toml) | at most 2 ns | 0.436 ns | 0.475 ns | ss_hot | 1.53 ns | extracted |
 | Pre-charge level below the arm's 10% point (signoff/bias.toml) | 20 to 50 mV | 29.0 mV | 25.8 mV and 44.4 mV | ss_cold and ss_hot | 5.6 mV | extracted |
-| Model agreement, insertion loss at 2.45 GHz (model) | at most 0.2 dB | 0.045 dB | 0.056 dB | ss_hot | 0.14 dB | model against extracted |
+| Model agreement, insertion loss at 2.45 GHz (model) | at most 0.2 dB | 0.009 dB | 0.020 dB | ff_cold | 0.18 dB | model against extracted |
+| Model agreement at 2.40 GHz, off the fit (model, project row) | at most 0.2 dB | 0.010 dB | 0.021 dB | ff_cold | 0.18 dB | model against extracted |
+| Model agreement at 2.50 GHz, off the fit (model, project row) | at most 0.2 dB | 0.007 dB | 0.019 dB | ff_cold | 0.18 dB | model against extracted |
+| Behavioural view against the model deck, each throw routed by its sequencer (model, project row) | at most 0.01 dB | 0.00007 dB | 0.00012 dB | ss_hot | 0.0099 dB | model |
 | Smallest hop gap, 2402 changes in both ranges (model, project row) | at least 2 ns | 8.07 ns | 7.34 ns | ff_hot | 5.3 ns | model |
 | Hop changes completed (model, project row) | at least 2000 | 2402 | 2402 | every corner | 402 | model |
 | Flow routing violations and unrouted nets (flow) | 0 | 0 | | slow and fast | | sky130_fd_sc_hd, routed |
@@ -130,9 +133,20 @@ A DC solve of the macro's RC extraction (`python3 layout/reduce_rc.py --resistan
 
 The through path sits at its 1 ohm budget on RF1 and RF2, of which the ANT strap takes 0.16 ohm. A wider strap lowers the resistance but adds capacitance at ANT, which costs S11 (doc/failures.md, "ANT strap capacitance"). A driver's fast leg draws about 0.4 mA while it switches, which drops at most 3 mV over the VDD wiring.
 
+### Views
+
+`make views` writes what an integrator needs beside the GDS and LEF, under build/views (nothing under build is committed); doc/datasheet.md lists each view with its contents.
+
+- build/views/touchstone: five-port touchstone files of every state (each throw selected, and the all-off state that RST_N holds) at every corner, 0.1 to 7.5 GHz, from the sparam bench with `alloff=1` and `fstop=7.5G` (views/touchstone.py copies them with their corner in the header and prints the all-off isolation: 30.0 dB at tt, 27.5 dB at ss_hot).
+- build/views/polethrow_slow.lib and polethrow_fast.lib: Liberty views of the digital pins, which OpenSTA's write_timing_model writes from the flow's routed sequencer and SPEF at the flow's slow and fast corners (`make liberty`, views/liberty.sh), renamed to the macro's pins with the analog and supply pins added.
+- build/views/polethrow_pins.csv: the LEF's pins as OpenROAD reads them (`make pins`, views/pins.sh), from which doc/pin_table.py writes the datasheet's pin map.
+- build/views/behavioural: the behavioural view, model/polethrow_model.sp, with the arm cards that the model bench fits at each corner, the compiled arm model and the sequencer for d_cosim (doc/model.md, "Behavioural view").
+
+tests/test_views.py reads each Liberty view back with OpenSTA and Yosys and the LEF with OpenROAD, checks the pins against the .subckt line and the layout script, and shows that each tool refuses a garbled copy. The sparam bench also takes the board's side: a ground-return inductance from VSS to the board (lgnd) and a pad capacitance at ANT (cpad), both 0 by default, the specification's condition. `make ground-sweep` finds 0.57 nH as the largest shared inductance that holds 25 dB of isolation at every corner (ss_hot binds), and `make pad-sweep` 22 fF as the largest ANT pad that keeps S11 within -12 dB at ss_hot (doc/datasheet.md, "Board: ground return and pads").
+
 ### CPU time
 
-One run of each bench at tt took the following CPU time on the reduced RC core and the drawn periphery, timed with `/usr/bin/time signoff sim signoff/polethrow.toml BENCH --corner tt --samples 0` on this project's machine on 2026-12-22, with the eight benches running side by side on eight cores. hops took 29 CPU-minutes before it was solved with KLU, device bypass and a reltol of 1e-3, which moved its make time by 0.003 ns. The drawn periphery's merged extraction costs bbm 36 s against 31 s on the schematic drivers, and gentle 177 s against 140 s, timed side by side. The fast and power figures on the routed sequencer, the flow in the build, the macro's build and signoff/macro.toml were timed the same way on 2026-12-23, one run at a time. In CI on eight cores, hops took 13 minutes of wall time at tt beside the other benches, and it starts first.
+One run of each bench at tt took the following CPU time on the reduced RC core and the drawn periphery, timed with `/usr/bin/time signoff sim signoff/polethrow.toml BENCH --corner tt --samples 0` on this project's machine on 2026-12-22, with the eight benches running side by side on eight cores. hops took 29 CPU-minutes before it was solved with KLU, device bypass and a reltol of 1e-3, which moved its make time by 0.003 ns. The drawn periphery's merged extraction costs bbm 36 s against 31 s on the schematic drivers, and gentle 177 s against 140 s, timed side by side. The fast and power figures on the routed sequencer, the flow in the build, the macro's build and signoff/macro.toml were timed the same way on 2026-12-23, one run at a time. The model bench with the behavioural check was timed at tt in the same way later that day, and the views and the two sweeps with `time make TARGET JOBS=4`, their CPU time being user and system time over every corner. In CI on eight cores, hops took 13 minutes of wall time at tt beside the other benches, and it starts first.
 
 | Bench | What it runs | CPU time at tt |
 |---|---|---|
@@ -145,9 +159,12 @@ One run of each bench at tt took the following CPU time on the reduced RC core a
 | flow in the build (`make build`) | the same flow, whose routed netlist and GDS every bench and the macro use | 2.1 min (1.2 min wall) |
 | macro (`make macro`) | Magic's drawing and DRC of the macro, its RC extraction and match, the reduction, and the benches' assembly | 1.2 min |
 | signoff/macro.toml | DRC, LVS, extraction and LEF checks of the whole macro, and one fast change through its reduced RC extraction at tt, ss_cold and ff_hot (about 2 min each) | 6.0 min |
-| model | transistor fit runs, the model's own runs and a 3.09 ms hop sequence of 2402 changes on the model with the sequencer in Icarus | 1.0 min (0.4 of it system time) |
+| model | transistor fit runs, the model's own runs at 2.40, 2.45 and 2.50 GHz, the behavioural view's check, and a 3.09 ms hop sequence of 2402 changes on the model with the sequencer in Icarus | 1.2 min (0.5 of it system time) |
 | bbm | bias, drivers and core, the fast walk from the gentle range | 42 s |
 | sparam | bias, drivers and core, four selections | 10 s |
+| views (`make views`, in CI beside the sign-off runs) | the Liberty views and pin map (2 s each), sparam at five corners with the all-off state to 7.5 GHz, and the model bench at five corners | 8.7 min (3.4 min wall on 4 cores) |
+| ground-sweep (`make ground-sweep`, outside CI) | sparam at five corners and eleven inductances | 6.2 min |
+| pad-sweep (`make pad-sweep`, outside CI) | sparam at five corners and fifteen pad capacitances | 7.9 min |
 | logic | sequencer bench in Icarus | 2 s |
 | layout (make layout, outside CI) | Magic's drawing and DRC of the four blocks, the core's RC extraction and its reduction, the periphery's extraction with merged fingers, and the drawn checks of the four configurations; in CI `make build` draws and extracts the blocks and each block's own configuration makes the drawn checks | 59 s (38 s wall) |
 | signoff/bias.toml | DRC, LVS, extraction and the pre-charge row at five corners | 21 s |
@@ -175,7 +192,12 @@ make test
 | `make gentle-mc` | 30-sample gentle runs at ff_cold, ss_hot and ff_hot, the corners that bound the climb, the rise and the turn-off, outside CI (`JOBS=4` cores) |
 | `make crossings` | sparam, bbm, gentle and compression at the six crossings of benches/crossings.toml, outside CI |
 | `make compression-sweep` | compression from 0 to 14 dBm in 2 dB steps at tt, ss_hot and ff_hot, two levels a run, then doc/compression_level.png from doc/plot_compression.py, outside CI (`JOBS=4` cores) |
-| `make test` | pytest on the measurement code, then the sequencer bench in Icarus |
+| `make test` | the Liberty views and the pin map, pytest on the measurement code and the views, then the sequencer bench in Icarus |
+| `make views` | every view under build/views: the Liberty views, the pin map, the touchstone files of every state at every corner (sparam) and the behavioural view with its cards at every corner (model bench) |
+| `make liberty` | the Liberty views of the digital pins at the slow and fast corners, from OpenSTA |
+| `make pins` | the LEF read back by OpenROAD, and the pin map build/views/polethrow_pins.csv |
+| `make ground-sweep` | sparam at every corner with a ground-return inductance from 0 to 1 nH, then doc/ground_inductance.png and the largest that holds 25 dB, from doc/plot_board.py, outside CI (`JOBS=4` cores) |
+| `make pad-sweep` | sparam at every corner with a pad capacitance at ANT from 0 to 200 fF, then doc/ant_pad.png and the largest that keeps S11 within -12 dB, from doc/plot_board.py, outside CI (`JOBS=4` cores) |
 | `make layout` | draws pt_core with layout/pt_core.tcl in Magic, extracts it with wire resistance, prints its wiring resistance and reduces it (layout/reduce_rc.py); draws pt_driver_series, pt_driver_shunt and pt_bias with their scripts, extracts their capacitance and merges their fingers; then runs DRC and LVS with netgen through `signoff run --only drawn` on the four block configurations. `make layout-draw-CELL` draws and extracts one periphery block |
 | `make macro` | assembles the macro with layout/polethrow.tcl (GDS and LEF), extracts it with wire resistance through signoff/macro.toml and reduces it (layout/reduce_rc.py), after the routed sequencer and the blocks; `make build` then writes the benches' assembly (layout/assembly.py) |
 | `make reduction-check` | sparam at tt and ss_hot on the reduced core and on Magic's own RC extraction, outside CI (doc/wire_resistance.md) |
@@ -204,14 +226,14 @@ polethrow has no feedback amplifier and no self-biased block, so no stability or
 
 | Document | Contents |
 |---|---|
-| doc/datasheet.md | ranges, timing, RF figures, pins and supply |
+| doc/datasheet.md | ranges, timing, RF figures of every state, pins and pin map, digital timing, views, ground return and ESD pad, supply |
 | doc/design_review.rst | the failing cases found in the plan, their fixes and the runs that cover them |
 | doc/failures.md | design failures met, with cause and fix |
 | doc/crossings.md | the blocks' shortest benches at the crossings outside the locked corners |
 | doc/gentle_dwell.md | the gentle make, its climb, and the 30-sample gentle runs that check the 128-cycle dwell |
 | doc/return_loss.md | the trades that brought S11 at ANT under -12 dB on the extracted core |
 | doc/wire_resistance.md | the core's VSS bus and stacked wiring, its resistances, the reduced sign-off netlist against Magic's RC extraction, and the ring fault |
-| doc/model.md | the Verilog-A arm model, its fit, its agreement with the transistors and the hop sequences |
+| doc/model.md | the Verilog-A arm model, its fit, its agreement with the transistors on and off the carrier, the hop sequences and the behavioural view |
 
 ## Pins
 
@@ -236,9 +258,10 @@ Apply no DC to the RF pins. Couple to them through capacitors.
 | circuits/ | hand-written SPICE, one block a file |
 | logic/ | the sequencer in SystemVerilog, its testbench, its d_cosim wrapper, and the build that writes the flow's routed netlist as kit cells |
 | flow/ | the script, configuration and pin placement that take the sequencer through the kit's OpenROAD flow, and the check of the routed GDS's pins |
-| model/ | the Verilog-A arm model, its decks, its fit and the model bench with the hop sequences |
+| model/ | the Verilog-A arm model, its decks, its fit, the model bench with the hop sequences, and the behavioural view |
 | layout/ | the Magic Tcl scripts that draw pt_core, the drivers, the bias and the assembled macro (layout/polethrow.tcl), their shared procedures (layout/common.tcl), the reduction of the extractions (layout/reduce_rc.py) and the benches' assembly (layout/assembly.py) |
 | benches/ | ngspice decks and the scripts that read their waveforms |
+| views/ | the scripts that write the Liberty views (OpenSTA), read the LEF back (OpenROAD) and collect the touchstone views |
 | measure/ | S-parameter, envelope and hop-gap measurements (Python) |
 | tests/ | tests of the measurements, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the corners and simulator settings that the four block configurations share (signoff/common/blocks.toml), the locked limits and the pending list |

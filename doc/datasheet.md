@@ -2,7 +2,7 @@
 
 polethrow is a reflective SP4T antenna-select switch for 2.4 GHz, built as a SKY130 hard macro. ANT is routed to one of RF1 to RF4 through a series nfet_01v8 arm in deep n-well, while every other throw is grounded by its shunt arm. Gate and body of every arm float through res_high_po resistors. A break-before-make sequencer moves the switch on a 100 MHz clock in one of two ranges.
 
-Every figure on this page comes from the extracted switch core (pt_core, drawn in Magic, extracted with wire resistance and reduced as doc/wire_resistance.md describes) and the drawn drivers and bias (capacitance extraction, fingers merged), with the sequencer as the flow's routed netlist of kit cells and the lines between blocks and the RF wires to the pins from the assembled macro's extraction, in the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 1964734 on 2026-12-23, from the bench named beside it, unless another run is named. Figures from the Verilog-A arm model (doc/model.md) are marked as model figures, fitted at each corner to the same extracted netlists. Every figure is untrimmed.
+Every figure on this page comes from the extracted switch core (pt_core, drawn in Magic, extracted with wire resistance and reduced as doc/wire_resistance.md describes) and the drawn drivers and bias (capacitance extraction, fingers merged), with the sequencer as the flow's routed netlist of kit cells and the lines between blocks and the RF wires to the pins from the assembled macro's extraction, in the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 1964734 on 2026-12-23, from the bench named beside it, unless another run is named. The views, the digital timing, the ground-return and pad sweeps and the model's figures name their own runs of 2026-12-23. Figures from the Verilog-A arm model (doc/model.md) are marked as model figures, fitted at each corner to the same extracted netlists. Every figure is untrimmed.
 
 ## Ranges
 
@@ -42,6 +42,22 @@ Over 30 mismatch samples at ss_cold and ss_hot the insertion loss stays at or be
 
 Compression grows with the input level as the plot below shows, from `make compression-sweep` (two levels a run of the compression bench) of commit 810156c on 2026-12-22, on the same netlists as the CI run. Its +6 and +10 dBm runs read the same figures as CI. It reaches 1 dB only at ff_hot near +14 dBm (1.17 dB fast, 1.26 dB gentle), and stays at 0.85 dB at tt and 0.62 dB at ss_hot at +14 dBm.
 
+### Every state
+
+While RST_N is low every series arm is off and every shunt arm is on (the all-off state). `make views` writes the five-port touchstone files of that state and of each throw selected at every corner, 0.1 to 7.5 GHz in 50 MHz steps, fast range (below). Isolation from ANT to each throw in the all-off state at 2.45 GHz, from the sparam bench's run in `make views` of commit c64e1a8:
+
+| Corner | ANT to RF1 | ANT to RF2 | ANT to RF3 | ANT to RF4 |
+|---|---|---|---|---|
+| tt | 30.04 dB | 30.33 dB | 30.02 dB | 30.33 dB |
+| ss_cold | 29.94 dB | 30.23 dB | 29.92 dB | 30.23 dB |
+| ss_hot | 27.50 dB | 27.71 dB | 27.49 dB | 27.71 dB |
+| ff_cold | 32.42 dB | 32.83 dB | 32.40 dB | 32.83 dB |
+| ff_hot | 29.11 dB | 29.36 dB | 29.10 dB | 29.36 dB |
+
+The gentle range reads within 0.001 dB of the fast range's loss, isolation and S11 (sparam with fast=0 at tt and ss_hot, one run each at commit c64e1a8), so the views hold for both ranges. At every corner this reads about 6 dB below the throw-to-throw isolation of a selected state (36.0 dB at tt, 33.5 dB at ss_hot): the path from ANT crosses one off series arm, where the path between two throws crosses two.
+
+![Every state at tt](sparameters_states_tt.png)
+
 ![S-parameters at tt](sparameters_tt.png)
 
 ![Fast range walk at tt](fast_walk_tt.png)
@@ -66,17 +82,17 @@ The S-parameter, walk and gentle plots are written by doc/plot_datasheet.py from
 
 ## Behavioural model
 
-model/pt_arm.va models each arm as an admittance that follows a gate state, fitted at each corner by the model bench to the extracted core, drivers and bias (doc/model.md). It is linear in its RF terminals and leaves out the couplings between throws.
+model/pt_arm.va models each arm as an admittance that follows a gate state, fitted at each corner by the model bench to the extracted core, drivers and bias (doc/model.md). It is linear in its RF terminals and leaves out the couplings between throws. The model deck carries the macro's RF wires, as the transistor deck does. The figures below come from the model bench's run in `make views` of commit c64e1a8, the same bench that signoff/polethrow.toml runs. The model is fitted at 2.45 GHz, so its errors at 2.40 and 2.50 GHz show how it predicts off the carrier.
 
-| Corner | Insertion loss, transistors | Insertion loss, model | Difference | Smallest hop gap, model |
-|---|---|---|---|---|
-| tt | 0.907 dB | 0.862 dB | 0.0449 dB | 8.07 ns |
-| ss_cold | 0.922 dB | 0.869 dB | 0.0531 dB | 8.73 ns |
-| ss_hot | 1.128 dB | 1.073 dB | 0.0555 dB | 7.92 ns |
-| ff_cold | 0.741 dB | 0.711 dB | 0.0305 dB | 8.07 ns |
-| ff_hot | 0.974 dB | 0.935 dB | 0.0392 dB | 7.34 ns |
+| Corner | Insertion loss, transistors | Insertion loss, model | Loss error at 2.40, 2.45, 2.50 GHz | Isolation error at 2.40, 2.45, 2.50 GHz | Smallest hop gap, model |
+|---|---|---|---|---|---|
+| tt | 0.907 dB | 0.915 dB | 0.010, 0.009, 0.007 dB | 0.32, 0.32, 0.33 dB | 8.07 ns |
+| ss_cold | 0.922 dB | 0.924 dB | 0.004, 0.002, 0.0004 dB | 0.39, 0.39, 0.39 dB | 8.73 ns |
+| ss_hot | 1.128 dB | 1.130 dB | 0.004, 0.002, 0.001 dB | 0.15, 0.15, 0.15 dB | 7.92 ns |
+| ff_cold | 0.741 dB | 0.761 dB | 0.021, 0.020, 0.019 dB | 0.53, 0.53, 0.53 dB | 8.07 ns |
+| ff_hot | 0.974 dB | 0.987 dB | 0.015, 0.013, 0.012 dB | 0.07, 0.07, 0.07 dB | 7.34 ns |
 
-The transistor loss is read at the macro's pins, with the RF wires from the core that the model leaves out, which is most of the difference. The fast edges of the model agree with the transistors within 0.2 ns at every corner, and the gentle edges within 48 ns.
+The loss errors are project rows at every corner (model_agreement at 2.45 GHz, locked, and model_agreement_2g40 and model_agreement_2g50, at most 0.2 dB each). The isolation error comes from the couplings between throws, which the model leaves out. The fast edges of the model agree with the transistors within 0.21 ns at every corner, and the gentle edges within 48 ns. The behavioural view (Views, above) reads the model deck's loss within 0.00012 dB at every corner (project row behavioural_view, at most 0.01 dB), with its sequencer routing each throw in turn.
 
 ## Sequencer
 
@@ -97,6 +113,97 @@ pt_sequencer is 118 cells of sky130_fd_sc_hd with devices after the kit's OpenRO
 | VSS | ground | Substrate and logic ground |
 
 Couple the RF pins through capacitors, because each carries a DC path to VSS.
+
+### Pin map
+
+The LEF's pins as OpenROAD reads them back (`make pins`). The RF pins leave on metal3: ANT at the middle of the lower edge, RF1 and RF3 on the left edge, RF2 and RF4 on the right, each between two VSS pins so that a coplanar ground can land on both sides. The digital pins and IREF leave on metal2 at the upper edge, VDD and VSS on metal4 columns at the upper corners, and two metal5 VSS straps stand either side of ANT.
+
+<!-- pin map: written by doc/pin_table.py from build/views/polethrow_pins.csv (make pins) -->
+
+The macro measures 141.00 by 308.97 um. Each shape is given by its centre from the macro's lower-left corner, its layer and its size, as the LEF gives it.
+
+| Pin | Direction | Use | Layer | Centre x, y (um) | Size (um) | Edge it touches |
+|---|---|---|---|---|---|---|
+| ANT | inout | analog | met3 | 70.50, 0.50 | 5.00 by 1.00 | lower |
+| RF1 | inout | analog | met3 | 0.50, 93.24 | 1.00 by 5.10 | left |
+| RF2 | inout | analog | met3 | 140.50, 93.24 | 1.00 by 5.10 | right |
+| RF3 | inout | analog | met3 | 0.50, 71.65 | 1.00 by 5.10 | left |
+| RF4 | inout | analog | met3 | 140.50, 71.65 | 1.00 by 5.10 | right |
+| SEL0 | input | signal | met2 | 31.07, 307.97 | 0.30 by 2.00 | upper |
+| SEL1 | input | signal | met2 | 41.19, 307.97 | 0.30 by 2.00 | upper |
+| GENTLE | input | signal | met2 | 50.85, 307.97 | 0.30 by 2.00 | upper |
+| CLK | input | clock | met2 | 10.83, 307.97 | 0.30 by 2.00 | upper |
+| RST_N | input | signal | met2 | 20.95, 307.97 | 0.30 by 2.00 | upper |
+| IREF | input | analog | met2 | 56.50, 282.87 | 0.30 by 52.20 | upper |
+| VDD | inout | power | met4 | 4.00, 298.77 | 2.00 by 20.40 | upper |
+| VDD | inout | power | met4 | 137.00, 279.36 | 2.00 by 59.22 | upper |
+| VSS | inout | ground | met4 | 1.40, 291.97 | 2.00 by 34.00 | upper |
+| VSS | inout | ground | met4 | 139.60, 277.36 | 2.00 by 63.22 | upper |
+| VSS | inout | ground | met3 | 0.50, 82.44 | 1.00 by 5.00 | left |
+| VSS | inout | ground | met3 | 0.50, 98.44 | 1.00 by 4.00 | left |
+| VSS | inout | ground | met3 | 0.50, 66.44 | 1.00 by 4.00 | left |
+| VSS | inout | ground | met3 | 140.50, 82.44 | 1.00 by 5.00 | right |
+| VSS | inout | ground | met3 | 140.50, 98.44 | 1.00 by 4.00 | right |
+| VSS | inout | ground | met3 | 140.50, 66.44 | 1.00 by 4.00 | right |
+| VSS | inout | ground | met5 | 59.00, 40.13 | 6.00 by 80.25 | lower |
+| VSS | inout | ground | met5 | 82.00, 40.13 | 6.00 by 80.25 | lower |
+
+<!-- end of pin map -->
+
+### Digital timing
+
+Setup and hold of the digital inputs against the rising edge of CLK, from the Liberty views that OpenSTA writes from the flow's routed sequencer and its SPEF (`make liberty`, commit c64e1a8). The slow corner is the kit's ss, 100 C, 1.60 V cells and the fast corner ff, -40 C, 1.95 V. The figures are at the macro's pins under a propagated clock, and they leave out the macro's own straps from the pins to the sequencer, which are not in the flow's SPEF. RST_N's figures are its recovery and removal against CLK, for the release of reset.
+
+| Pin | Setup, slow | Hold, slow | Setup, fast | Hold, fast | Capacitance, slow |
+|---|---|---|---|---|---|
+| SEL0 | 1.94 ns | -0.19 ns | 0.58 ns | -0.02 ns | 2.5 fF |
+| SEL1 | 1.92 ns | -0.18 ns | 0.58 ns | -0.04 ns | 2.6 fF |
+| GENTLE | 1.70 ns | -0.04 ns | 0.44 ns | 0.01 ns | 2.8 fF |
+| RST_N (recovery, removal) | 1.65 ns | 0.70 ns | 0.64 ns | 0.18 ns | 2.6 fF |
+
+Each figure is the larger of the rising and falling input's. CLK's capacitance is 6.8 fF at the slow corner and 7.0 fF at the fast, and the views carry the clock tree's insertion delay (0.59 to 1.45 ns at the slow corner) in the setup and hold figures. Inside the sequencer the slow corner's shortest clock period is 4.17 ns (1.33 ns at the fast corner), against the 10 ns of the 100 MHz clock. Within the flow's own constraint (inputs 2 ns after the clock, a 5% derate) the worst setup slack is 5.40 ns and the worst hold slack 0.32 ns (flow).
+
+## Views
+
+| View | File | Written by | What it holds |
+|---|---|---|---|
+| Layout | build/layout/polethrow.gds | `make macro` | the whole macro, checked by signoff/macro.toml |
+| Abstract | build/layout/polethrow.lef | `make macro` (Magic), read back by `make pins` (OpenROAD) | outline, pins with direction and use, obstructions |
+| Pin map | build/views/polethrow_pins.csv | `make pins` | each pin shape's layer, centre and size, the table above |
+| Timing | build/views/polethrow_slow.lib, polethrow_fast.lib | `make liberty` (OpenSTA) | setup and hold of SEL0, SEL1, GENTLE and RST_N against CLK, pin capacitances, and the RF, IREF and supply pins without timing |
+| S-parameters | build/views/touchstone/polethrow_CORNER_STATE.s5p | `make views` | five-port, ports 1 ANT and 2 to 5 RF1 to RF4, 50 ohm, 0.1 to 7.5 GHz; STATE sel1 to sel4 or off, at tt, ss_cold, ss_hot, ff_cold and ff_hot |
+| Behavioural | model/polethrow_model.sp, and under build/views/behavioural the cards of each corner (CORNER/polethrow_model_params.sp), pt_arm.osdi and pt_sequencer_cosim.vvp | `make views` | the macro's pins around the Verilog-A arm model fitted at the corner and the sequencer RTL in Icarus through d_cosim, with the RF wires and DC loads on IREF and VDD; linear, with VSS at node 0 (doc/model.md, "Behavioural view") |
+| Transistor netlist | circuits/polethrow.sp (schematic), build/layout/polethrow.spice (reduced RC extraction) | `make macro` | the blocks as the kit's devices |
+
+`make views` writes every view under build, and nothing under build is committed. The touchstone files come from the sparam bench on the extracted blocks with the macro's RF wires, with VSS on an ideal ground and no pad at ANT.
+
+## Board: ground return and pads
+
+### Ground return
+
+Every shunt arm returns the throw's RF current through VSS, and every figure on this page takes VSS as an ideal ground. A ground-return inductance shared by every shunt, from the macro's VSS to the board, costs isolation: the sparam bench takes it as the parameter lgnd (0 by default), and `make ground-sweep` sweeps it from 0 to 1 nH in 0.1 nH steps at every corner (commit 6384d3e). In this bench the supply and the drive sources stand on the macro's VSS, so every return current passes through the inductance.
+
+| lgnd | Isolation at tt | Isolation at ss_hot | Insertion loss at ss_hot | S11 at ss_hot |
+|---|---|---|---|---|
+| 0 (the specification's condition) | 36.02 dB | 33.52 dB | 1.128 dB | -12.28 dB |
+| 0.2 nH | 32.20 dB | 30.94 dB | 1.151 dB | -12.15 dB |
+| 0.4 nH | 28.02 dB | 27.33 dB | 1.183 dB | -12.05 dB |
+| 0.5 nH | 26.47 dB | 25.88 dB | 1.202 dB | -12.02 dB |
+| 0.6 nH | 25.19 dB | 24.66 dB | 1.222 dB | -12.00 dB |
+| 0.8 nH | 23.27 dB | 22.76 dB | 1.263 dB | -12.00 dB |
+| 1 nH | 21.94 dB | 21.40 dB | 1.302 dB | -12.03 dB |
+
+The largest shared inductance that holds 25 dB at every corner is **0.57 nH**, set by ss_hot (interpolated between its 0.5 and 0.6 nH runs). tt holds to 0.62 nH, ss_cold to 0.59 nH, ff_cold to 0.66 nH and ff_hot to 0.67 nH. At 0.57 nH the loss at ss_hot reads 1.217 dB against 1.128 dB on an ideal ground. S11 at ss_hot stays within 0.004 dB of the stretch limit from 0.6 to 0.9 nH and misses it by that much at 0.7 and 0.8 nH. One bond wire of about 1 nH is therefore too much: the VSS pins beside each RF pin and at the upper edge let the board land several returns in parallel, and together they must stay under 0.57 nH. The design review's first estimate (24.8 dB at 1 nH at tt) was made on an earlier netlist without the macro's RF wires. With 1 nH at tt and the supply's source tied to the board instead of VSS, one run of this bench reads 22.8 dB.
+
+![Isolation against the ground-return inductance](ground_inductance.png)
+
+### ESD and the ANT pad
+
+The macro has no pads and no ESD devices: the RF pins, the digital pins, IREF and the supplies connect straight to the blocks' devices. Each RF pin holds a DC path to VSS through a 31 kohm res_high_po resistor, and the arms' sources and drains meet their floating bodies in junctions 216 um (series) and 84 um (shunt) wide; none of these is sized to carry ESD current, and no figure here comes from an ESD test. The integrator's pad ring supplies the protection, and its capacitance at ANT comes out of the S11 margin. The sparam bench takes a capacitance from ANT to VSS as the parameter cpad (0 by default), and `make pad-sweep` sweeps it from 0 to 200 fF at every corner (commit c64e1a8).
+
+At ss_hot, where S11 has the least margin (-12.28 dB with no pad), **22 fF** at ANT brings S11 to -12 dB, for 0.018 dB of loss (1.146 dB against 1.128 dB). The other corners hold more: 98 fF at tt, 74 fF at ss_cold, 155 fF at ff_cold and 111 fF at ff_hot. A larger pad costs the stretch S11 row alone: at 200 fF the loss at ss_hot reads 1.312 dB (limit 1.5 dB), the isolation 33.7 dB and S11 -10.0 dB.
+
+![ANT match against an added pad capacitance](ant_pad.png)
 
 ## Supply
 

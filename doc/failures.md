@@ -137,3 +137,11 @@ Solved exactly onto every device terminal, as the core's nets are, the macro's V
 ## ANT strap capacitance
 
 The first ANT strap down the core's centre was 10.6 um wide on metal3, metal4 and metal5, 0.02 ohm but 53.7 fF, 45.6 fF of it to VSS, and sparam read S11 of -13.1 dB at tt against -14.1 dB on the core alone. At 5 um it adds 0.16 ohm and 37.1 fF. A metal5 twice as wide over the same metal3 and metal4 read the same loss and 0.07 dB worse S11 at ss_hot.
+
+## Operating point moved by a ground inductor
+
+With the ground-return inductor added to the sparam bench at 0 H, the insertion loss at tt read 0.9051 dB where the bench without it read 0.9066 dB, and S11 moved by 0.02 dB. A 0 V source in the same place read 0.9066 dB, and so did both decks with the operating point solved to a relative tolerance of 1e-6: at the configurations' 1e-4 the floating gates and bodies settle within about 0.002 dB of loss, and the inductor's branch changed the path the solver took. The sparam bench now solves its operating point to 1e-6 (an option in its control block), which reads every figure of the earlier runs at tt and ss_hot to the printed digit, with or without the inductor.
+
+## Behavioural view's logic nets named as its pins
+
+The first behavioural view named its bridges' logic nets clk, rst_n, sel0, sel1 and gentle beside its pins CLK, RST_N, SEL0, SEL1 and GENTLE. ngspice ignores case, so each logic net and its pin were one net, and at ss_hot the model bench's check stopped with "did not route throw 2". The logic nets are now named logic_clk and so on, and the check stops the bench whenever a throw's series state ends below 0.9 or its shunt state above 0.1.

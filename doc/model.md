@@ -28,14 +28,20 @@ The gentle break in the drive steps is one within the gentle range (FAST falls 1
 
 ## Model bench
 
-The bench then runs the model itself. model/decks/model_loss.sp computes insertion loss and isolation at 2.45 GHz with each throw selected in turn, and model/decks/switch_loss.sp does the same on the transistors (pt_switch_sim, fast range), both through model/decks/throw_losses.inc. model/decks/model_steps.sp replays the drive steps on the model, and each edge is timed against the transistors where its conduction passes 1% and 50% of the on value. The hop measurement repeats the arm's equations in Python, so the bench also compares the insertion loss that it reads with the model's own run, and stops if they differ by more than 0.01 dB.
+The bench then runs the model itself. model/decks/model_loss.sp computes insertion loss and isolation at 2.40, 2.45 and 2.50 GHz with each throw selected in turn, and model/decks/switch_loss.sp does the same on the transistors (pt_switch_sim, fast range), both through model/decks/throw_losses.inc, which writes one table with a frequency column. The model is fitted at 2.45 GHz only, so the errors at 2.40 and 2.50 GHz show how well it predicts off the carrier. Both decks describe the same pins: the model's arms reach ANT and the throws through the RF wires of build/layout/pt_assembly.sp, which the bench reads from pt_switch_sim and writes into the subcircuit polethrow_rf_wires. The bench stops if the assembly lacks any of the five wires. model/decks/model_steps.sp replays the drive steps on the model, and each edge is timed against the transistors where its conduction passes 1% and 50% of the on value.
+
+The hop measurement repeats the arm's equations in Python at the core's pins, without the wires, because it normalises each throw to its own on level. The bench therefore runs model_loss.sp once more with the wires shorted (core_pins/ in the run folder), compares the insertion loss that the hop measurement reads with that run, and stops if they differ by more than 0.01 dB.
 
 | Figure | Meaning |
 |---|---|
-| il_error_db | largest difference of insertion loss over the four throws, model against transistors (locked row model_agreement, at most 0.2 dB) |
+| il_error_db | largest difference of insertion loss at 2.45 GHz over the four throws, model against transistors, both at the macro's pins (locked row model_agreement, at most 0.2 dB) |
 | iso_error_db | the same for the worst isolation of each selected throw, which the model reads without the couplings between throws |
-| il_db, model_il_db | worst insertion loss of the four throws, transistors and model |
-| network_error_db | the hop measurement's insertion loss against the model's own run |
+| il_error_2g40_db, iso_error_2g40_db | the same two errors at 2.40 GHz |
+| il_error_2g50_db, iso_error_2g50_db | the same two errors at 2.50 GHz |
+| il_db, model_il_db | worst insertion loss of the four throws at 2.45 GHz, transistors and model |
+| network_error_db | the hop measurement's insertion loss against the model's own run at the core's pins |
+| behavioural_il_error_db | largest difference over the four throws between the behavioural view's insertion loss and model_loss.sp's, at 2.45 GHz |
+| behavioural_power_uw | average supply power of the behavioural view, with IREF fed from VDD as on the power bench |
 | conduction_error_pct | worst error of the conduction fit inside its band |
 | drive_fit_rms_pct | worst RMS error of an edge's fit, as a share of VDD |
 | fast_edge_error_ns, gentle_edge_error_ns | worst timing error of the model's edges against the transistors |
@@ -50,9 +56,64 @@ measure/hops.py solves the switch's admittance network at 2.45 GHz at every time
 
 In the fast range the new throw passes 10% at its shunt's release, before its series gate reaches threshold, because with both of its arms off it leaks about 13% through the series arm's off capacitance. The fast gap is therefore set by the old throw's break and the new shunt's release, and the model has to carry every admittance of both arms to read it.
 
+## Behavioural view
+
+model/polethrow_model.sp holds the subcircuit `polethrow_model`, which you can simulate in place of the macro's transistors. Its pins are those of circuits/polethrow.sp in the same order (ANT RF1 RF2 RF3 RF4 SEL0 SEL1 GENTLE CLK RST_N IREF VDD VSS). It contains the sequencer RTL in Icarus through d_cosim, the eight arm models, the RF wires from the core to the pins, and two loads that give IREF and VDD the macro's DC current. Its one parameter, `supply` (1.8 V by default), sets the threshold of the logic inputs.
+
+| File | Where to find it | Contents |
+|---|---|---|
+| polethrow_model.sp | model/ | the subcircuit polethrow_model |
+| polethrow_model_params.sp | build/views/behavioural/CORNER after `make views`, or the model bench's run folder, one for each corner | the pt_series_arm and pt_shunt_arm cards fitted at the corner, the subcircuit polethrow_rf_wires with the RF wires of build/layout/pt_assembly.sp, and the parameter polethrow_iref_volts |
+| pt_arm.osdi | build/views/behavioural, the run folder, or `openvaf model/pt_arm.va` | the compiled arm model |
+| pt_sequencer_cosim.vvp | build/views/behavioural, the run folder, or the iverilog command below | the sequencer RTL for d_cosim |
+
+The .vvp is compiled from the d_cosim wrapper and the sequencer, as model/run_hops.py does:
+
+```
+iverilog -g2012 -Wall -Wno-timescale -o pt_sequencer_cosim.vvp -s pt_sequencer_cosim \
+  logic/pt_sequencer_cosim.sv logic/pt_clock_gate.sv logic/pt_sequencer.sv
+```
+
+Your deck loads the arm model with pre_osdi, includes the corner's cards ahead of the view, and ties VSS to node 0:
+
+```
+.control
+pre_osdi pt_arm.osdi
+.endc
+.include polethrow_model_params.sp
+.include polethrow_model.sp
+XSWITCH ant rf1 rf2 rf3 rf4 sel0 sel1 gentle clk rst_n iref vdd 0 polethrow_model supply=1.8
+```
+
+Run ngspice in the folder that holds pt_sequencer_cosim.vvp, because d_cosim opens it by that relative name. Only one instance of the view can run in one ngspice process: a second d_cosim instance of the same .vvp stops with "This VVP simulation has already run and can not be reused". The cards are fitted at their corner's supply and temperature, so include the card file of the corner you simulate and set `supply` to its VDD (1.62 V at ss_cold and ss_hot, 1.98 V at ff_cold and ff_hot).
+
+| Part | In the view |
+|---|---|
+| SEL0, SEL1, GENTLE, CLK, RST_N | adc_bridge with one threshold at supply/2 and 10 ps delay |
+| sequencer | logic/pt_sequencer.sv in Icarus through logic/pt_sequencer_cosim.sv, outputs 100 ps after an input event |
+| arm drives | dac_bridge at 0 and 1 V, the arm model's logic levels, with 20 ps edges |
+| arms | four pt_series_arm from ANT to each throw and four pt_shunt_arm from each throw to VSS, with the corner's cards |
+| RF wires | a series resistor and half the wire's capacitance to VSS at each end, on ANT and each throw, as layout/assembly.py writes them from the macro's extraction |
+| IREF | a resistor to VSS that sinks 10 uA at polethrow_iref_volts |
+| VDD | a resistor to VSS that draws 34.7 uA at 1.8 V |
+
+The logic threshold sits at half the supply because the routed sequencer takes each input pin through a kit buffer, whose CMOS input switches near mid-supply, and a single level leaves no band in which the bridge reads an unknown state. polethrow_iref_volts is the IREF pin's level at 10 uA in switch_loss.sp's operating point at the corner (0.71 V at tt, 0.64 to 0.77 V over the corners). The VDD load is taken from the supply power row at tt in the README, 80.5 uW at 1.8 V with the select toggling at 1 MHz, less the 10 uA reference, which the power bench feeds from the same supply. With IREF fed from VDD the view therefore draws the row's 80.5 uW at 1.8 V.
+
+The view leaves out the following:
+
+- Compression. The arms are linear in their RF terminals.
+- The gentle pre-charge beyond the arm's start_gentle level. A gentle make is the arm's first-order response from that level, up to 48 ns from the transistors' edges, so take gentle timing from the gentle bench.
+- The couplings between throws, which move isolation by up to 0.53 dB.
+- The delays of the sequencer's kit cells, and any supply current that follows the switching activity. Both loads are linear resistors, so their currents scale with the pin voltages.
+- A real ground. The bridges, the arms' gate states and the series arms' admittances to ground all refer to node 0, so VSS must be node 0, and the view holds no ground-return inductance.
+- The RF pins' DC path. The arms' conductances are those at 2.45 GHz and hold at DC too, so the DC resistance from a pin to VSS is not the macro's. Apply no DC to the RF pins, as on the macro.
+- Mismatch, and any corner but the one whose cards you include.
+
+model/decks/behavioural_check.sp shows that the view works. The model bench runs it at every corner on the corner's card file: a 100 MHz clock, reset, then throws 1 to 4 in turn in the fast range, 50 ns each, with a 2.45 GHz carrier fed into ANT from 50 ohm and every throw loaded by 50 ohm. ngspice starts every AC or SP analysis from its own operating point, in which d_cosim has not been clocked, so a throw that the sequencer selects cannot be carried into an SP run. The check therefore reads each throw's carrier in phase and in quadrature over the last 20 carrier periods of its dwell, and takes S21 as twice that amplitude over the source's. The bench stops unless every throw's series state is above 0.9 and its shunt state below 0.1 at the end of its dwell, and prints behavioural_il_error_db and behavioural_power_uw.
+
 ## Results
 
-From the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 1964734 on 2026-12-23 (the reduced RC extraction of the core, the capacitance extraction of the drawn drivers and bias, the routed sequencer and the assembled macro's wire loads and RF wires, model fitted at each corner). network_error_db stayed below 3e-6 dB at every corner. The transistor loss is now read at the macro's pins, through the RF wires from the core (0.16 ohm and 37 fF on ANT, 0.08 ohm on each throw), which the model deck leaves out, so il_error_db reads 0.03 to 0.06 dB where it read 0.002 to 0.020 dB at the core's pins (commit 6c84a54). The model's own loss is unchanged.
+From the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 1964734 on 2026-12-23 (the reduced RC extraction of the core, the capacitance extraction of the drawn drivers and bias, the routed sequencer and the assembled macro's wire loads and RF wires, model fitted at each corner). network_error_db stayed below 3e-6 dB at every corner. The transistor loss is now read at the macro's pins, through the RF wires from the core (0.16 ohm and 37 fF on ANT, 0.08 ohm on each throw), which the model deck of that commit left out, so il_error_db reads 0.03 to 0.06 dB where it read 0.002 to 0.020 dB at the core's pins (commit 6c84a54).
 
 | Corner | Transistor insertion loss | Model insertion loss | il_error_db | iso_error_db | hop_gap_ns | Series tau, fast on / off | Gentle edge error |
 |---|---|---|---|---|---|---|---|
@@ -65,6 +126,20 @@ From the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clo
 Every corner counts 2402 changes. The shunt's turn-on shows no driver lag at the fit's resolution, so its delay sits at the fit's floor of 10 ps at every corner. The fast edges agree with the transistors within 0.2 ns and the conduction fit within 8.4%. The gentle edges differ by up to 48 ns, because the pre-charge and the make leg give a jump and a ramp that a first-order response fits only in part. The smallest fast gap of the model, 7.34 ns at ff_hot, sits beside the transistor walk's 7.15 ns at the same corner (bbm, gap_walk). With the drivers' fast legs at their nominal currents (doc/failures.md) the series arm's fitted fast time constants are 0.1 to 0.9 ns shorter than on the schematic drivers of commit 210300f. At the core's pins, with wire resistance in the core, the agreement on loss was 0.02 dB at worst, against 0.01 dB on the capacitance-only core (commit 6c84a54). The isolation error reaches 0.50 dB at ff_cold.
 
 ![Model against the transistors](model_fit_tt.png)
+
+### With the RF wires in the model deck
+
+The model deck now carries the same RF wires as the transistor deck. The table below comes from the model bench's run at every corner in `make views` of commit c64e1a8 (`signoff sim signoff/polethrow.toml model --samples 0`), on the extracted netlists and the benches' assembly of that commit's build. Their transistor loss, fitted time constants, gentle edge errors and hop gaps read as in the table above.
+
+| Corner | Model insertion loss | il_error_db at 2.40, 2.45, 2.50 GHz | iso_error_db at 2.40, 2.45, 2.50 GHz | behavioural_il_error_db | behavioural_power_uw |
+|---|---|---|---|---|---|
+| tt | 0.915 dB | 0.0104, 0.0088, 0.0073 | 0.324, 0.324, 0.325 | 0.00007 | 80.5 |
+| ss_cold | 0.924 dB | 0.0041, 0.0023, 0.0004 | 0.389, 0.390, 0.390 | 0.00009 | 66.8 |
+| ss_hot | 1.130 dB | 0.0044, 0.0024, 0.0006 | 0.150, 0.150, 0.150 | 0.00012 | 66.8 |
+| ff_cold | 0.761 dB | 0.0213, 0.0201, 0.0189 | 0.530, 0.532, 0.534 | 0.00005 | 95.4 |
+| ff_hot | 0.987 dB | 0.0147, 0.0134, 0.0120 | 0.071, 0.072, 0.074 | 0.00007 | 95.4 |
+
+At 2.45 GHz the model reads 0.002 to 0.020 dB more loss than the transistors, the agreement it had at the core's pins. Off the carrier, where the model is not fitted, both errors move by at most 0.002 dB, so the arms' constant conductances and capacitances follow the transistors over the band. The wires move the isolation error from 0.29 to 0.32 dB at tt and from 0.19 to 0.15 dB at ss_hot. The behavioural view reads the model deck's loss within 0.00012 dB at every corner. Its supply power matches the row's 80.5 uW at tt only, because its loads are resistors sized at 1.8 V.
 
 ## Limits of the model
 
