@@ -206,7 +206,7 @@ def test_yosys_rejects_a_garbled_view(view, garbling, tmp_path):
 
 def test_script_refuses_a_model_without_a_setup_arc(tmp_path):
     print("refusing an OpenSTA model without the setup check of sel[0]")
-    raw = built(VIEWS / "work" / "pt_sequencer_slow.lib", "liberty")
+    raw = built(VIEWS / "runs" / "pt_sequencer_slow.lib", "liberty")
     text = raw.read_text()
     start = text.index('pin("sel[0]")')
     setup = text.index("timing_type : setup_rising;", start)

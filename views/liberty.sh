@@ -28,7 +28,7 @@ for file in "$results/6_final.v" "$results/6_final.spef" flow/constraint.sdc flo
     exit 1
   fi
 done
-mkdir -p "$out_dir/work"
+mkdir -p "$out_dir/runs"
 rm -f "$out_dir/polethrow_slow.lib" "$out_dir/polethrow_fast.lib"
 
 # Write each corner's model with OpenSTA, then the macro's view from it
@@ -40,8 +40,8 @@ for corner in slow fast; do
     echo "liberty: no $variable library in flow/config.mk under $kit_dir" >&2
     exit 1
   fi
-  raw="$out_dir/work/pt_sequencer_$corner.lib"
-  log="$out_dir/work/sta_$corner.log"
+  raw="$out_dir/runs/pt_sequencer_$corner.lib"
+  log="$out_dir/runs/sta_$corner.log"
   rm -f "$raw"
   echo "liberty: $corner corner, $kit_file"
   if ! VIEW_CORNER=$corner VIEW_RESULTS="$results" VIEW_KIT_LIBERTY="$kit_dir/$kit_file" \

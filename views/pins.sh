@@ -26,10 +26,10 @@ for file in "$tech_lef" "$lef"; do
     exit 1
   fi
 done
-mkdir -p "$out_dir/work"
+mkdir -p "$out_dir/runs"
 
 # Read the LEF with OpenROAD and write the pin map
-log="$out_dir/work/pins.log"
+log="$out_dir/runs/pins.log"
 rm -f "$csv"
 echo "pins: reading $lef after $tech_lef"
 if ! PINS_TECH_LEF="$tech_lef" PINS_LEF="$lef" PINS_CSV="$csv" \
