@@ -24,7 +24,7 @@ The series and shunt arms are nfet_01v8 devices in deep n-well whose gate and bo
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 1964734 on 2026-12-23, on this project's machine, and a second clean-clone run of commit 33aa3a2 gave the same figures (below). "Extracted" means the blocks' own netlists from their layouts, joined as the assembled macro's extraction joins them: pt_core as the lumped reduction of Magic's RC extraction (fingers merged, wire resistance and every capacitance kept, doc/wire_resistance.md), pt_driver_series, pt_driver_shunt and pt_bias as Magic's capacitance extraction of their drawings with each group of parallel fingers merged, the sequencer as the flow's routed netlist of kit cells, and the lines between blocks and the RF wires to the pins from the macro's extraction ("Hard macro" below). "Model" means the Verilog-A arm model, fitted in the same run at each corner to those netlists (doc/model.md). The worst corner is the worst over ss_cold, ss_hot, ff_cold, ff_hot and tt, and over 30 mismatch samples where the row has them.
+Every figure below comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit d0897ba on 2026-12-23, on this project's machine. Earlier clean-clone runs of commits 1964734, 33aa3a2 and a8e7225 gave the same figures of every row that they had, apart from the model's agreement (below). "Extracted" means the blocks' own netlists from their layouts, joined as the assembled macro's extraction joins them: pt_core as the lumped reduction of Magic's RC extraction (fingers merged, wire resistance and every capacitance kept, doc/wire_resistance.md), pt_driver_series, pt_driver_shunt and pt_bias as Magic's capacitance extraction of their drawings with each group of parallel fingers merged, the sequencer as the flow's routed netlist of kit cells, and the lines between blocks and the RF wires to the pins from the macro's extraction ("Hard macro" below). "Model" means the Verilog-A arm model, fitted in the same run at each corner to those netlists (doc/model.md). The worst corner is the worst over ss_cold, ss_hot, ff_cold, ff_hot and tt, and over 30 mismatch samples where the row has them.
 
 | Row | Limit | tt | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -59,9 +59,9 @@ Every figure below comes from the `signoff run` of each configuration that `.ci/
 | Flow worst setup slack, 5% derate (flow) | at least 0 ns | | 5.40 ns | slow | 5.40 ns | sky130_fd_sc_hd, routed |
 | Flow worst hold slack, 5% derate (flow) | at least 0 ns | | 0.32 ns | fast | 0.32 ns | sky130_fd_sc_hd, routed |
 
-Every verdict was SIGNOFF PASS: signoff/macro.toml (DRC, LVS, extraction and LEF of the whole macro, and its row), signoff/core.toml (DRC, LVS, extraction, its row and the LVS layout fault), signoff/driver_series.toml, signoff/driver_shunt.toml and signoff/bias.toml (DRC, LVS, extraction and the block's row), and signoff/polethrow.toml (every locked row, the project's rows, and the four planted faults: the inverted shunt driver, the make-before-break sequencer, the narrow series break leg and the shunt ground through the substrate ring, each caught by its row). signoff/pending holds two review items that come with the macro's views, and no row of the specification. The first run (commit 1964734, the blocks' and the macro's configurations one after another) took 32 minutes of wall time on 8 cores and 139 CPU-minutes (user and system time of its children). The second (commit 33aa3a2, which runs those five configurations beside the specification's and no longer runs `make layout`, whose drawn checks each block's configuration makes again; its macro GDS is identical to the first's) gave the same figures and verdicts in 23 minutes of wall time and 127 CPU-minutes, with nothing else running. A third, of commit a8e7225 (documents and plots only since 33aa3a2), gave the same figures of signoff/polethrow.toml, macro_make within 0.0002 ns, and the same verdicts in 25 minutes of wall time and 138 CPU-minutes. A 2-core machine needs about 70 minutes, inside the 120 minutes at which CI stops. 157 tests passed, and all four faults of signoff/polethrow.toml and the core's layout fault were caught.
+Every verdict was SIGNOFF PASS: signoff/macro.toml (DRC, LVS, extraction and LEF of the whole macro, and its row), signoff/core.toml (DRC, LVS, extraction, its row and the LVS layout fault), signoff/driver_series.toml, signoff/driver_shunt.toml and signoff/bias.toml (DRC, LVS, extraction and the block's row), and signoff/polethrow.toml (every locked row, the project's rows, and the four planted faults: the inverted shunt driver, the make-before-break sequencer, the narrow series break leg and the shunt ground through the substrate ring, each caught by its row). signoff/pending is empty: it holds no row of the specification and no review item. The run of d0897ba, which also writes every view with `make views` beside the sign-off runs, took 26 minutes of wall time on 8 cores and 149 CPU-minutes (139.2 user and 9.4 system, its children's times), with nothing else running. 190 tests passed, and all four faults of signoff/polethrow.toml and the core's layout fault were caught. The runs before it took 32 minutes and 139 CPU-minutes (1964734, the configurations one after another), 23 minutes and 127 CPU-minutes (33aa3a2, the configurations side by side as now) and 25 minutes and 138 CPU-minutes (a8e7225). A 2-core machine needs at least 75 minutes (149 CPU-minutes over two cores), inside the 120 minutes at which CI stops.
 
-Against the run before (commit 2207ade, with the synthesised sequencer and estimated loads between the blocks), the RF wires from the core to the pins cost 0.05 dB of loss at tt and ss_hot and 0.6 to 0.7 dB of S11, most of it the 37 fF of the ANT strap, and isolation is unchanged. The routed sequencer adds its port buffers and clock tree: supply power rises from 69.9 to 80.5 uW, and the fast make from 12.9 to 13.3 ns at tt and from 13.7 to 14.6 ns at ss_cold. The model's agreement reads 0.045 to 0.056 dB where it read 0.009 to 0.020 dB, because the transistor side now carries the macro's RF wires and the model deck does not. The gentle figures move by at most 2 ns and the gaps by at most 0.01 ns.
+Against the run before (commit 2207ade, with the synthesised sequencer and estimated loads between the blocks), the RF wires from the core to the pins cost 0.05 dB of loss at tt and ss_hot and 0.6 to 0.7 dB of S11, most of it the 37 fF of the ANT strap, and isolation is unchanged. The routed sequencer adds its port buffers and clock tree: supply power rises from 69.9 to 80.5 uW, and the fast make from 12.9 to 13.3 ns at tt and from 13.7 to 14.6 ns at ss_cold. The model's agreement read 0.045 to 0.056 dB in the runs of 1964734 to a8e7225, because the transistor side carried the macro's RF wires and the model deck did not; with the same wires in the model deck it reads 0.002 to 0.020 dB, and 0.0004 to 0.021 dB at 2.40 and 2.50 GHz, where the model is not fitted. The gentle figures move by at most 2 ns and the gaps by at most 0.01 ns.
 
 pt_core measures 16393 um2 (pt_core.area_um2). Its RC extraction holds 138.7 fF on ANT, of which 88 fF is coupling between facing drain and source stripes to the four throws (22.0 fF each) and 51 fF is wiring to other nets, 15 fF of it to VSS where the VSS bus crosses the ANT bar on metal5. Each of RF1 to RF4 holds 53.9 fF, of which 22.0 fF is that coupling. The wiring alone is within the 80 fF budget on every node. The series arms are 216 um and the shunt arms 84 um (doc/return_loss.md).
 

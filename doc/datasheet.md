@@ -2,7 +2,7 @@
 
 polethrow is a reflective SP4T antenna-select switch for 2.4 GHz, built as a SKY130 hard macro. ANT is routed to one of RF1 to RF4 through a series nfet_01v8 arm in deep n-well, while every other throw is grounded by its shunt arm. Gate and body of every arm float through res_high_po resistors. A break-before-make sequencer moves the switch on a 100 MHz clock in one of two ranges.
 
-Every figure on this page comes from the extracted switch core (pt_core, drawn in Magic, extracted with wire resistance and reduced as doc/wire_resistance.md describes) and the drawn drivers and bias (capacitance extraction, fingers merged), with the sequencer as the flow's routed netlist of kit cells and the lines between blocks and the RF wires to the pins from the assembled macro's extraction, in the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 1964734 on 2026-12-23, from the bench named beside it, unless another run is named. The views, the digital timing, the ground-return and pad sweeps and the model's figures name their own runs of 2026-12-23. Figures from the Verilog-A arm model (doc/model.md) are marked as model figures, fitted at each corner to the same extracted netlists. Every figure is untrimmed.
+Every figure on this page comes from the extracted switch core (pt_core, drawn in Magic, extracted with wire resistance and reduced as doc/wire_resistance.md describes) and the drawn drivers and bias (capacitance extraction, fingers merged), with the sequencer as the flow's routed netlist of kit cells and the lines between blocks and the RF wires to the pins from the assembled macro's extraction, in the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit d0897ba on 2026-12-23, from the bench named beside it, unless another run is named. The views, the digital timing, the ground-return and pad sweeps and the model's figures name their own runs of 2026-12-23. Figures from the Verilog-A arm model (doc/model.md) are marked as model figures, fitted at each corner to the same extracted netlists. Every figure is untrimmed.
 
 ## Ranges
 
@@ -161,7 +161,7 @@ Setup and hold of the digital inputs against the rising edge of CLK, from the Li
 | GENTLE | 1.70 ns | -0.04 ns | 0.44 ns | 0.01 ns | 2.8 fF |
 | RST_N (recovery, removal) | 1.65 ns | 0.70 ns | 0.64 ns | 0.18 ns | 2.6 fF |
 
-Each figure is the larger of the rising and falling input's. CLK's capacitance is 6.8 fF at the slow corner and 7.0 fF at the fast, and the views carry the clock tree's insertion delay (0.59 to 1.45 ns at the slow corner) in the setup and hold figures. Inside the sequencer the slow corner's shortest clock period is 4.17 ns (1.33 ns at the fast corner), against the 10 ns of the 100 MHz clock. Within the flow's own constraint (inputs 2 ns after the clock, a 5% derate) the worst setup slack is 5.40 ns and the worst hold slack 0.32 ns (flow).
+Each figure is the larger of the rising and falling input's. CLK's capacitance is 6.8 fF at the slow corner and 7.0 fF at the fast, and the views carry the clock tree's insertion delay (0.59 to 1.45 ns at the slow corner) in the setup and hold figures. Inside the sequencer the slow corner's shortest clock period is 4.17 ns (1.33 ns at the fast corner), against the 10 ns of the 100 MHz clock. Within the flow's own constraint (inputs 2 ns after the clock, a 5% derate) the worst setup slack is 5.40 ns and the worst hold slack 0.32 ns (flow). These figures are OpenSTA's, from the kit's cell Liberty files and the flow's SPEF; no transistor simulation checks them. signoff judges the switch by its rows and reads no Liberty of the macro (its locked configuration sets no_liberty), and tests/test_views.py reads the views back with OpenSTA and Yosys and times each input in OpenSTA against the figure written.
 
 ## Views
 

@@ -129,7 +129,7 @@ Every corner counts 2402 changes. The shunt's turn-on shows no driver lag at the
 
 ### With the RF wires in the model deck
 
-The model deck now carries the same RF wires as the transistor deck. The table below comes from the model bench's run at every corner in `make views` of commit c64e1a8 (`signoff sim signoff/polethrow.toml model --samples 0`), on the extracted netlists and the benches' assembly of that commit's build. Their transistor loss, fitted time constants, gentle edge errors and hop gaps read as in the table above.
+The model deck now carries the same RF wires as the transistor deck. The table below comes from the model bench's run at every corner in `make views` of commit c64e1a8 (`signoff sim signoff/polethrow.toml model --samples 0`), on the extracted netlists and the benches' assembly of that commit's build. Their transistor loss, fitted time constants, gentle edge errors and hop gaps read as in the table above. The `signoff run` that `.ci/run` made on a clean clone of commit d0897ba reads the same model figures at every corner.
 
 | Corner | Model insertion loss | il_error_db at 2.40, 2.45, 2.50 GHz | iso_error_db at 2.40, 2.45, 2.50 GHz | behavioural_il_error_db | behavioural_power_uw |
 |---|---|---|---|---|---|
