@@ -242,3 +242,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - low
      - Both texts corrected: both paths cross one off series arm, and in the all-off state ANT is unterminated, so its voltage doubles. The pad sweep runs to 200 fF.
      - reading
+   * - R8-1
+     - Datasheet quoted supply power with a schematic sequencer as extracted, gentle break times that a fast-to-gentle change misses, and no power-up reset.
+     - low
+     - Statements narrowed, RST_N held 5 us from power-up.
+     - reading, power-up runs outside CI

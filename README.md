@@ -24,7 +24,7 @@ The series and shunt arms are nfet_01v8 devices in deep n-well whose gate and bo
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 0126d73 on 2026-12-23, on this project's machine, with ../shared beside it as CI has it. The clean-clone run of 8ce8f47 just before it read every figure the same to the printed digit. The run of d0897ba before those, with the macro's earlier pins and supply straps, read the same figures to the printed digit apart from five that moved in their last digit (below). Earlier clean-clone runs of commits 1964734, 33aa3a2 and a8e7225 gave the same figures of every row that they had, apart from the model's agreement. "Extracted" means the blocks' own netlists from their layouts, joined as the assembled macro's extraction joins them: pt_core as the lumped reduction of Magic's RC extraction (fingers merged, wire resistance and every capacitance kept, doc/wire_resistance.md), pt_driver_series, pt_driver_shunt and pt_bias as Magic's capacitance extraction of their drawings with each group of parallel fingers merged, the sequencer as the flow's routed netlist of kit cells, and the lines between blocks and the RF wires to the pins from the macro's extraction ("Hard macro" below). "Model" means the Verilog-A arm model, fitted in the same run at each corner to those netlists (doc/model.md). The worst corner is the worst over ss_cold, ss_hot, ff_cold, ff_hot and tt, and over 30 mismatch samples where the row has them.
+Every figure below comes from the `signoff run` of each configuration that `.ci/run` made on a clean clone of commit 0126d73 on 2026-12-23, on this project's machine, with ../shared beside it as CI has it. The clean-clone run of 8ce8f47 just before it read every figure the same to the printed digit. The run of d0897ba before those, with the macro's earlier pins and supply straps, read the same figures to the printed digit apart from five that moved in their last digit (below). Earlier clean-clone runs of commits 1964734, 33aa3a2 and a8e7225 gave the same figures of every row that they had, apart from the model's agreement. "Extracted" means the blocks' own netlists from their layouts, joined as the assembled macro's extraction joins them: pt_core as the lumped reduction of Magic's RC extraction (fingers merged, wire resistance and every capacitance kept, doc/wire_resistance.md), pt_driver_series, pt_driver_shunt and pt_bias as Magic's capacitance extraction of their drawings with each group of parallel fingers merged, the sequencer as the flow's routed netlist of kit cells (the cells' schematics, without the wiring inside the sequencer), and the lines between blocks and the RF wires to the pins from the macro's extraction ("Hard macro" below). Of the transistor-level rows, only the macro's make time (signoff/macro.toml) holds the sequencer's own wiring and its cells' parasitics, so the supply power row reads less than the drawn macro draws. "Model" means the Verilog-A arm model, fitted in the same run at each corner to those netlists (doc/model.md). The worst corner is the worst over ss_cold, ss_hot, ff_cold, ff_hot and tt, and over 30 mismatch samples where the row has them.
 
 | Row | Limit | tt | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure below comes from the `signoff run` of each configuration that `.ci/
 | Gentle climb from the plateau (gentle, project row) | at least 150 ns | 371 ns | 274 ns | ff_cold | 124 ns | extracted |
 | Gap in every mismatch sample (bbm, 30 samples) | at least 2 ns | | 7.55 ns | ss_hot sample 22 | 5.6 ns | extracted |
 | Insertion loss in every mismatch sample (sparam, 30 samples) | at most 1.5 dB | | 1.131 dB | ss_hot sample 2 | 0.37 dB | extracted |
-| Average supply power, 1 MHz select (power) | at most 200 uW | 80.5 uW | | tt only | 119 uW | extracted |
+| Average supply power, 1 MHz select (power) | at most 200 uW | 80.5 uW | | tt only | 119 uW | extracted analog blocks, schematic sequencer |
 | Hop sequence, changes routed (hops) | at least 13 | 13 | | tt only | 0 | extracted |
 | Fast make after a gentle change (hops, project row) | at most 45 ns | 23.3 ns | | tt only | 21.7 ns | extracted |
 | Gap over the walk from the gentle range (bbm, project row) | at least 2 ns | 7.84 ns | 7.15 ns | ff_hot | 5.2 ns | extracted |
@@ -175,7 +175,7 @@ One run of each bench at tt took the following CPU time on the reduced RC core a
 | compression | bias, drivers and core, three levels in each range | 3.4 min |
 | gentle | bias, drivers and core, one gentle break and make | 3.3 min |
 | fast | the macro with its routed sequencer, four fast changes, 230 ns | 2.3 min (2.1 min on the synthesised sequencer) |
-| power | the macro with its routed sequencer, select at 1 MHz, 2 us | 3.4 min (2.1 min on the synthesised sequencer) |
+| power | the blocks with the routed sequencer's cells, select at 1 MHz, 2 us | 3.4 min (2.1 min on the synthesised sequencer) |
 | flow | the kit's OpenROAD flow on the sequencer under signoff, which also checks that its routed netlist is the built one | 1.6 min |
 | flow in the build (`make build`) | the same flow, whose routed netlist and GDS every bench and the macro use | 2.1 min (1.2 min wall) |
 | macro (`make macro`) | Magic's drawing and DRC of the macro, its RC extraction and match, the reduction, and the benches' assembly | 1.2 min |
@@ -244,7 +244,7 @@ The project needs the `signoff` command, which judges every locked row of the sp
 
 Every analog block is drawn. Every bench that holds the core simulates a lumped reduction of Magic's RC extraction (layout/reduce_rc.py), in which each arm's fingers are merged into one device on star nodes, each net's wire resistors are solved exactly onto its pins and those nodes, and every capacitance is kept. It holds resistance and capacitance, no inductance and no substrate resistance. The drivers and the bias carry no RF current, so the benches simulate their capacitance extraction, with each group of parallel fingers merged into one device by the same script. The lines between blocks and the RF wires to the pins come from the assembled macro's extraction (layout/assembly.py), the sequencer is the flow's routed netlist of kit cells, and signoff/macro.toml checks the whole macro on its own reduced RC extraction.
 
-polethrow has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The bias mirror is fed from the IREF pin and starts with the reference current. The reset test and the first make after reset cover the power-up state.
+polethrow has no feedback amplifier and no self-biased block, so no stability or start-up row applies. The bias mirror is fed from the IREF pin and starts with the reference current. The sequencer's flip-flops start in an arbitrary state, so RST_N must be asserted at power-up and held low until VDD and IREF have stood at their levels for at least 5 us, by when every bias root has settled and every shunt arm is on (doc/datasheet.md, "Power-up and reset"). The reset test and the first make after reset cover the state that reset then holds.
 
 ## Documents
 
@@ -268,7 +268,7 @@ polethrow has no feedback amplifier and no self-biased block, so no stability or
 | SEL0, SEL1 | input | Throw select (0 is RF1), synchronous to CLK |
 | GENTLE | input | Range, 0 fast, 1 gentle, sampled with SEL |
 | CLK | input | 100 MHz clock |
-| RST_N | input | Asynchronous reset, active low |
+| RST_N | input | Asynchronous reset, active low. Assert it at power-up and hold it for at least 5 us after VDD and IREF reach their levels |
 | IREF | input | 10 uA reference current, sunk by the macro |
 | VDD | supply | 1.62 to 1.98 V, analog and logic |
 | VSS | ground | Substrate and logic ground |

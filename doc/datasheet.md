@@ -2,7 +2,7 @@
 
 polethrow is a reflective SP4T antenna-select switch for 2.4 GHz, built as a SKY130 hard macro. ANT is routed to one of RF1 to RF4 through a series nfet_01v8 arm in deep n-well, while every other throw is grounded by its shunt arm. Gate and body of every arm float through res_high_po resistors. A break-before-make sequencer moves the switch on a 100 MHz clock in one of two ranges.
 
-Every figure on this page comes from the extracted switch core (pt_core, drawn in Magic, extracted with wire resistance and reduced as doc/wire_resistance.md describes) and the drawn drivers and bias (capacitance extraction, fingers merged), with the sequencer as the flow's routed netlist of kit cells and the lines between blocks and the RF wires to the pins from the assembled macro's extraction, in the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 0126d73 on 2026-12-23, from the bench named beside it, unless another run is named. The views, the digital timing, the ground-return and pad sweeps and the model's figures name their own runs of 2026-12-23. Figures from the Verilog-A arm model (doc/model.md) are marked as model figures, fitted at each corner to the same extracted netlists. Every figure is untrimmed.
+Every figure on this page comes from the extracted switch core (pt_core, drawn in Magic, extracted with wire resistance and reduced as doc/wire_resistance.md describes) and the drawn drivers and bias (capacitance extraction, fingers merged), with the sequencer as the flow's routed netlist of kit cells (the cells' schematics, without the wiring inside the sequencer) and the lines between blocks and the RF wires to the pins from the assembled macro's extraction, in the `signoff run signoff/polethrow.toml` that `.ci/run` made on a clean clone of commit 0126d73 on 2026-12-23, from the bench named beside it, unless another run is named. The views, the digital timing, the ground-return and pad sweeps and the model's figures name their own runs of 2026-12-23. Figures from the Verilog-A arm model (doc/model.md) are marked as model figures, fitted at each corner to the same extracted netlists. Every figure is untrimmed.
 
 ## Ranges
 
@@ -11,7 +11,7 @@ Every figure on this page comes from the extracted switch core (pt_core, drawn i
 | fast | 0 | 1 cycle (10 ns) | 13.3 ns at tt, 14.6 ns at worst | not measured |
 | gentle | 1 | 128 cycles (1.28 us) | about 1.3 us plus the rise | 396 ns at tt, 302 to 516 ns over corners |
 
-In the fast range the old series arm turns off and the old shunt arm turns on at the edge that registers SEL. One cycle later the new shunt arm turns off and the new series arm turns on. In the gentle range the old shunt arm turns on one cycle before the make, and a follower pre-charges the new series gate to just below a replica of the arm's conduction point, and a make leg of about 0.5 uA carries it through the conduction window, so the new throw's envelope climbs over a few hundred nanoseconds. The break leg carries 2 uA. When the range changes from gentle to fast, FAST rises at the registering edge and the break follows one edge later, so the make comes two edges after the registering edge.
+In the fast range the old series arm turns off and the old shunt arm turns on at the edge that registers SEL. One cycle later the new shunt arm turns off and the new series arm turns on. In the gentle range the old shunt arm turns on one cycle before the make, and a follower pre-charges the new series gate to just below a replica of the arm's conduction point, and a make leg of about 0.5 uA carries it through the conduction window, so the new throw's envelope climbs over a few hundred nanoseconds. The break leg carries 2 uA. When the range changes from gentle to fast, FAST rises at the registering edge and the break follows one edge later, so the make comes two edges after the registering edge. When the range changes from fast to gentle, FAST falls at the registering edge together with the old series arm's input, so the old throw breaks at the fast range's rate and only the new throw's make is gentle.
 
 ## Timing
 
@@ -20,13 +20,21 @@ In the fast range the old series arm turns off and the old shunt arm turns on at
 | f_CLK | clock frequency | 100 MHz |
 | t_make,fast | registering edge to 90% of the new envelope, fast range | 13.3 ns at tt, 14.6 ns at ss_cold (fast); 13.9 ns at tt, 16.1 ns at ss_cold through the whole extracted macro (signoff/macro.toml) |
 | t_gap | old throw at 10% to new throw at 10%, fast range | 7.84 ns at tt, 7.15 ns at ff_hot (bbm); 7.55 ns worst of 30 samples at ss_hot (bbm) |
-| t_off,gentle | break to the old series drive below 0.2 V, gentle range | 455 ns at tt, 504 ns at ff_hot (gentle) |
-| t_fall,gentle | old throw's envelope, 90 to 10% of its way down, gentle range | 95 ns at tt, 70 to 121 ns over corners (gentle) |
+| t_off,gentle | break to the old series drive below 0.2 V, change within the gentle range | 455 ns at tt, 504 ns at ff_hot (gentle) |
+| t_fall,gentle | old throw's envelope, 90 to 10% of its way down, change within the gentle range | 95 ns at tt, 70 to 121 ns over corners (gentle) |
 | t_rise,gentle | 10 to 90% of the new envelope, gentle range | 396 ns at tt, 302 ns at ff_cold, 516 ns at ss_hot (gentle); 270 to 593 ns over 90 mismatch samples at ff_cold, ss_hot and ff_hot (doc/gentle_dwell.md) |
 | t_make,after gentle | first fast change after a gentle one | 23.3 ns at tt (hops) |
 | t_gap,hops | smallest gap over 2402 changes of a random hop sequence in both ranges, model | 8.07 ns at tt, 7.34 ns at ff_hot (model) |
 
-SEL and GENTLE are sampled on the rising edge of CLK and ignored while a change is in progress. The first edge after reset makes the selected throw without a break. During reset every series arm is off and every shunt arm is on.
+SEL and GENTLE are sampled on the rising edge of CLK and ignored while a change is in progress. t_off,gentle and t_fall,gentle hold for a change made while the gentle range is already set. On a change from the fast range to the gentle one the old throw breaks as in the fast range (Ranges, above).
+
+### Power-up and reset
+
+RST_N must be asserted at power-up, because the sequencer's flip-flops start in an arbitrary state. Some of those states never make the selected throw or never accept a change, and some hold two series arms, or one throw's series and shunt arms, on together until the next change. Hold RST_N low until VDD and the 10 uA into IREF have stood at their levels for at least 5 us. Until the bias has settled the shunt arms are not all on, and a make from a reset released earlier is slower than t_make,fast.
+
+After that time every series arm is off and every shunt arm is on while RST_N is low. The first edge after the release makes the selected throw without a break, in one edge rather than the two of a change.
+
+With VDD ramped from 0 in 10 ns, 10 uA into IREF and RST_N held low, every bias root (VBNF, VBPF, VBNG, VBPG and the pre-charge level VPRE) comes within 20 mV of its level 1.54 us after the start of the ramp at tt, 2.07 us at ss_cold and 1.11 us at ff_hot. VPRE, charged by about 1 uA into 1 pF, is the last. The shunt gates come within 20 mV of VDD after 0.43, 0.57 and 0.29 us, and the series gates stay below 0.14 V. With RST_N released 5 us after the start of the ramp, the selected throw's envelope reaches 90% 3.26 ns after the first edge at tt, 4.50 ns at ss_cold and 3.29 ns at ff_hot, with 0.91 to 0.96 dB of insertion loss. ss_hot and ff_cold were not run. The 5 us hold is 2.4 times the slowest settling seen, at ss_cold, where VPRE stands highest (1.38 V). These figures come from one power-up run at each of the three corners outside CI, on the benches' assembly of commit 8bde6e7's build (the extracted analog blocks, with the sequencer as its kit cells' schematics).
 
 ## RF performance
 
@@ -44,7 +52,7 @@ Compression grows with the input level as the plot below shows, from `make compr
 
 ### Every state
 
-While RST_N is low every series arm is off and every shunt arm is on (the all-off state). `make views` writes the five-port touchstone files of that state and of each throw selected at every corner, 0.1 to 7.5 GHz in 50 MHz steps, fast range (below). Isolation from ANT to each throw in the all-off state at 2.45 GHz, from the sparam bench's run in `make views` of commit c64e1a8:
+While RST_N is low, once the bias has settled after power-up (Power-up and reset, above), every series arm is off and every shunt arm is on (the all-off state). `make views` writes the five-port touchstone files of that state and of each throw selected at every corner, 0.1 to 7.5 GHz in 50 MHz steps, fast range (below). Isolation from ANT to each throw in the all-off state at 2.45 GHz, from the sparam bench's run in `make views` of commit c64e1a8:
 
 | Corner | ANT to RF1 | ANT to RF2 | ANT to RF3 | ANT to RF4 |
 |---|---|---|---|---|
@@ -107,7 +115,7 @@ pt_sequencer is 118 cells of sky130_fd_sc_hd with devices after the kit's OpenRO
 | SEL0, SEL1 | input | Throw select (0 is RF1), synchronous to CLK |
 | GENTLE | input | Range, 0 fast, 1 gentle, sampled with SEL |
 | CLK | input | 100 MHz clock |
-| RST_N | input | Asynchronous reset, active low |
+| RST_N | input | Asynchronous reset, active low. Assert it at power-up and hold it for at least 5 us after VDD and IREF reach their levels |
 | IREF | input | 10 uA reference current, sunk by the macro |
 | VDD | supply | 1.62 to 1.98 V, analog and logic |
 | VSS | ground | Substrate and logic ground |
@@ -249,4 +257,4 @@ At ss_hot, where S11 has the least margin (-12.28 dB with no pad), **22 fF** at 
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Reference current into IREF | 10 uA |
-| Average supply power at tt, 1.8 V, 27 C, fast range, SEL toggling at 1 MHz, with the reference current (power) | 80.5 uW |
+| Average supply power at tt, 1.8 V, 27 C, fast range, SEL toggling at 1 MHz, with the reference current (power) | 80.5 uW, with the sequencer as its kit cells' schematics without its routed wiring, so the drawn macro draws more |

@@ -24,7 +24,7 @@ Every parameter comes from transistor runs at the corner that is judged, on the 
 | threshold, slope, degradation | the same deck, series gate of throw 1 and shunt gate of throw 2 swept from 0 to VDD in 24 steps | least squares on the log of the conduction, wherever it is above 0.1% of the on value |
 | delay, tau, per edge and range, and start | model/decks/drive_steps.sp: the bias, drivers and core of the benches' assembly (pt_switch_sim), no carrier, driver inputs stepped from the bench on the schedule of model/decks/drive_schedule.sp: a fast change from RF1 to RF2, then a gentle break of RF2 and a gentle make of RF3 | least squares on the gate state over the points where the conduction lies between 0.1% and 90% of the on value, because the envelope moves only there |
 
-The gentle break in the drive steps is one within the gentle range (FAST falls 10 ns ahead of it). A break that comes with a change from the fast range drops faster at first, because the fast leg still conducts for a moment, so the model's gentle break is the slower of the two. The shunt driver has no gentle leg, so the shunt arm takes its fast response in both ranges.
+The gentle break in the drive steps is one within the gentle range (FAST falls 10 ns ahead of it). A break that comes with a change from the fast range runs at the fast range's rate, because FAST falls at the same edge as the series input and the fast leg still conducts while the drive falls, so the model's gentle break is the one within the gentle range. The shunt driver has no gentle leg, so the shunt arm takes its fast response in both ranges.
 
 ## Model bench
 
@@ -97,7 +97,7 @@ Run ngspice in the folder that holds pt_sequencer_cosim.vvp, because d_cosim ope
 | IREF | a resistor to VSS that sinks 10 uA at polethrow_iref_volts |
 | VDD | a resistor to VSS that draws 34.7 uA at 1.8 V |
 
-The logic threshold sits at half the supply because the routed sequencer takes each input pin through a kit buffer, whose CMOS input switches near mid-supply, and a single level leaves no band in which the bridge reads an unknown state. polethrow_iref_volts is the IREF pin's level at 10 uA in switch_loss.sp's operating point at the corner (0.71 V at tt, 0.64 to 0.77 V over the corners). The VDD load is taken from the supply power row at tt in the README, 80.5 uW at 1.8 V with the select toggling at 1 MHz, less the 10 uA reference, which the power bench feeds from the same supply. With IREF fed from VDD the view therefore draws the row's 80.5 uW at 1.8 V.
+The logic threshold sits at half the supply because the routed sequencer takes each input pin through a kit buffer, whose CMOS input switches near mid-supply, and a single level leaves no band in which the bridge reads an unknown state. polethrow_iref_volts is the IREF pin's level at 10 uA in switch_loss.sp's operating point at the corner (0.71 V at tt, 0.64 to 0.77 V over the corners). The VDD load is taken from the supply power row at tt in the README, 80.5 uW at 1.8 V with the select toggling at 1 MHz, less the 10 uA reference, which the power bench feeds from the same supply. With IREF fed from VDD the view therefore draws the row's 80.5 uW at 1.8 V. That row simulates the sequencer as its kit cells' schematics without its routed wiring, so the view's VDD load carries the same shortfall, and the drawn macro draws more.
 
 The view leaves out the following:
 
