@@ -26,7 +26,7 @@ In the fast range the old series arm turns off and the old shunt arm turns on at
 | t_make,after gentle | first fast change after a gentle one | 23.3 ns at tt (hops) |
 | t_gap,hops | smallest gap over 2402 changes of a random hop sequence in both ranges, model | 8.07 ns at tt, 7.34 ns at ff_hot (model) |
 
-SEL and GENTLE are sampled on the rising edge of CLK and ignored while a change is in progress. t_off,gentle and t_fall,gentle hold for a change made while the gentle range is already set. On a change from the fast range to the gentle one the old throw breaks as in the fast range (Ranges, above).
+SEL and GENTLE are sampled on the rising edge of CLK and ignored while a change is in progress.
 
 ### Power-up and reset
 
